@@ -1,0 +1,50 @@
+* lishyst steering comparator core
+
+.subckt lishyst_core VDD VSS PD CMP BUF SW SWB HOLD NG NC PG PC
+
+* power-down inverter
+XMpdi PDB PD VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMndi PDB PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* NMOS copy of Iref, same unit and cut-off as the bank diode
+XMN1 n1 NG s1 VSS sg13_lv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMNC1 nn NC n1 VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNX1 s1 PDB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* NMOS switch into CMP and steering device to VDD
+* 1/0.13 drops under 20 mV at 4 uA
+XMNS nn SW CMP VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNT VDD SWB nn VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* PMOS copy of Iref, same unit and cut-off as the bank diode
+XMP1 p1 PG t1 VDD sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPC1 pp PC p1 VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPX1 t1 PD VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* PMOS switch into CMP and steering device to VSS
+XMPS pp SW CMP VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPT VSS SWB pp VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* hold clamp
+* long channel keeps its leakage at 85 C far below 1 % of Iref
+XMNH CMP HOLD VSS VSS sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* NMOS follower, half-unit sink
+XMNF VDD CMP f1 VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNFB f1 NG sf VSS sg13_lv_nmos w=1.5u l=10u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMNFX sf PDB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* PMOS follower in its own well, half-unit source
+* same W/L as the NMOS follower, so the two gate-source drops track over corners
+XMPF VSS f1 BUF BUF sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPFB BUF PG tf VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPFX tf PD VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* wire loads
+C1 CMP VSS 15f
+C2 nn VSS 5f
+C3 pp VSS 5f
+C4 f1 VSS 5f
+C5 BUF VSS 5f
+
+.ends
