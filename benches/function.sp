@@ -28,7 +28,7 @@ Xflop q qn clk out vflop vflop 0 sg13g2_dfrbp_1
 
 .control
 set num_threads=1
-save v(out) v(q) v(in) v(vflop) i(Vsense)
+save v(out) v(q) v(in) v(clk) i(Vsense)
 
 * find the zero-input IN voltage and return the source there
 op
@@ -40,30 +40,9 @@ alter Vret dc = vx
 echo "in_zero_v = $&vx"
 
 tran 2n 36u
-compose pattern values 1 0 1 1 0 0 1 0 1 1 1 0 0 0 1 0
 
-* sample Q half a microsecond after each clock edge
-let half = v(vflop)[0] / 2
-let right = 0
-let missing = 0
-let k = 0
-while k lt 16
-  let tq = 5.5u + 2u * k
-  let qv = -1
-  meas tran qv find v(q) at=$&tq
-  if qv lt 0
-    let missing = missing + 1
-  end
-  let bit = qv gt half
-  if bit eq pattern[k]
-    let right = right + 1
-  end
-  let k = k + 1
-end
-
-if missing gt 0
-  echo "error: $&missing flop samples were not measured"
-else
-  echo "bits_right = $&right"
-end
+* waveforms for the bit count
+set wr_singlescale
+set wr_vecnames
+wrdata function.dat v(clk) v(q) i(Vsense)
 .endc
