@@ -3,39 +3,40 @@
 .subckt lishyst_bank VDD VSS IREF PD NG NC PG PC
 
 * power-down inverter
-XMpdi PDB PD VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMpdi PDB PD VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMndi PDB PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * reference diode, low-voltage cascode
 * 30 um2 unit for 1.0 % per mirror stage at gm/Id near 12
 XMN0 n0 NG s0 VSS sg13_lv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMNC0 NG NC n0 VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNC0 NG NC n0 VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * source cut-off, matched by one in every NMOS copy
 XMNX0 s0 PDB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* input switch, so that PD alone isolates the pin
-XMNI0 IREF PDB NG VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* NC bias, half-unit copy into a long narrow diode
-* W/L 0.15 puts NC about 0.15 V above the cascode gate-source drop at 1 uA
-XMPB1 b1 PG t1 VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPBC1 NC PC b1 VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPX1 t1 PD VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNB1 NC NC VSS VSS sg13_lv_nmos w=0.6u l=10u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* cascode bias stacked on the diode, so NC needs no branch of its own
+* W/L 10 leaves MN0 about 0.25 V of drain voltage, so it stays saturated at 85 C
+XMNB0 NC NC NG VSS sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* input transmission gate, so that PD alone isolates the pin
+* an NMOS alone passes too little near 0.6 V at 1.08 V and -20 C
+XMNI0 IREF PDB NC VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPI0 IREF PD NC VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * PMOS reference diode fed by a unit NMOS copy
 * 16 um2 PMOS unit for 1.0 % per stage
 XMN2 n2 NG s2 VSS sg13_lv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMNC2 PG NC n2 VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNC2 PG NC n2 VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMNX2 s2 PDB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPC2 PG PC p2 VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPC2 PG PC p2 VDD sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMP2 p2 PG t2 VDD sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMPX2 t2 PD VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* PC bias, half-unit NMOS copy into a narrow PMOS diode
-XMN3 n3 NG s3 VSS sg13_lv_nmos w=1.5u l=10u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMNC3 PC NC n3 VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* PC bias, quarter-unit NMOS copy into a narrow PMOS diode
+* a stacked drop as on the NMOS side leaves the PG branch no headroom at 1.08 V
+* W/L 1/16 at Iref / 4 sets MP2 near 0.15 V of drain voltage
+XMN3 n3 NG s3 VSS sg13_lv_nmos w=0.75u l=10u as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XMNC3 PC NC n3 VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNX3 s3 PDB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPB3 PC PC VDD VDD sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPB3 PC PC t3 VDD sg13_lv_pmos w=0.25u l=4u as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XMPX3 t3 PD VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * bias rails parked in power-down
 XMNP0 NG PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -3,31 +3,43 @@
 .subckt lishyst_core VDD VSS PD CMP BUF SW SWB HOLD NG NC PG PC
 
 * power-down inverter
-XMpdi PDB PD VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMpdi PDB PD VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMndi PDB PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * NMOS copy of Iref, same unit and cut-off as the bank diode
 XMN1 n1 NG s1 VSS sg13_lv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMNC1 nn NC n1 VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNC1 nn NC n1 VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMNX1 s1 PDB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * NMOS switch into CMP and steering device to VDD
-* 1/0.13 drops under 20 mV at 4 uA
-XMNS nn SW CMP VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNT VDD SWB nn VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 0.5 um length for its lower threshold, since the gate sees only VDD - CMP; under 20 mV at 4 uA
+* no wider, because its gate current in power-down is about 3.5 nA/um2 at 85 C
+XMNS nn SW CMP VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNT ts SWB nn VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNTX ts PD VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * PMOS copy of Iref, same unit and cut-off as the bank diode
 XMP1 p1 PG t1 VDD sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPC1 pp PC p1 VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPC1 pp PC p1 VDD sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMPX1 t1 PD VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * PMOS switch into CMP and steering device to VSS
-XMPS pp SW CMP VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPT VSS SWB pp VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* its gate sees only CMP, about 0.55 V at 1.08 V, so it is wide
+XMPS pp SW CMP VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMPT VSS SWB pp VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* CMP clamps
+* they keep the copies out of deep triode, so CMP starts each decision 0.2 to 0.4 V from the trip
+* the NC-gated device sets the low level at slow and the PG-gated one at fast, where the trip is higher
+* the NMOS clamps are cut during the hold, where they would fight the hold clamp
+XMNCL cl NC CMP VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNCM cl PG CMP VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPCX cl HOLD VDD VDD sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPCL VSS PC CMP VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * hold clamp
-* long channel keeps its leakage at 85 C far below 1 % of Iref
-XMNH CMP HOLD VSS VSS sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* small gate area, because it is on through the power-down; 0.5 um keeps its leakage at 85 C near 0.1 % of Iref
+XMNH CMP HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * NMOS follower, half-unit sink
 XMNF VDD CMP f1 VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -1,55 +1,125 @@
 * lishyst output stage and wake timer
 
-.subckt lishyst_output VDD VSS PD BUF SW SWB HOLD OUT TIMER
+.subckt lishyst_output VDD VSS PD BUF SW SWB HOLD OUT NG NC PG PC
 
 * inv1, gated by the released hold
-* strong PMOS and a long NMOS put the trip near 0.6 VDD and keep BUF's low level (about 0.4 V) from drawing current
-XMP1A SW BUF VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* the strong long PMOS and weak long NMOS put the trip near 0.65 VDD, so CMP trips inside its window at every corner
+* the 0.15/4 NMOS also limits the current drawn while BUF rests near 0.5 V in the low state
+XMP1A SW BUF VDD VDD sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMP1B SW REL VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN1A SW BUF m1 VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMN1B m1 REL VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMN1A SW BUF m1 VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMN1B m1 REL VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * inv2 for the core's steering devices
-XMP2A SWB SW VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMP2A SWB SW VDD VDD sg13_lv_pmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMN2A SWB SW VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * inv2 for the output pin
-XMP2B OUT SW VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* PMOS at 0.3 um, because at 0.13 um it leaks 4 nA/um at 85 C with OUT held low in power-down
+XMP2B OUT SW VDD VDD sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMN2B OUT SW VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* timer mirror from the conveyor's TIMER sink
-* the diode branch opens once the hold is released, so the timer draws nothing while listening
-XMPTX t1 PD VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPTR t2 REL t1 VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPTD TIMER TIMER t2 VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPTC VT TIMER t3 VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPTY t3 PD VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* power-down inverter
+* minimum logic, it drives two small gates
+XMpdi PDB PD VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMndi PDB PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* timer capacitor, 20 x 20 um MIM, about 0.6 pF
-XCT VT VSS cap_cmim w=20u l=20u
-* reset in power-down
-XMNTR VT PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* wake timer
+* HOLD is timed by a replica of the conveyor's negative path (common-gate bias, MPd, NMOS fold) at a
+* constant 0.225 Iref, below the 0.24 Iref that path carries at a 0.8 uA input. Every replica node
+* carries the gate area of its conveyor node, so HOLD cannot fall before the real path conducts,
+* and the delay does not grow with the input as it would with a copy of the real path.
 
-* timer trip, long devices to limit crossover current on the slow ramp
-XMPT1 X1 VT VDD VDD sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMNT1 X1 VT VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* common-gate bias replica
+* 0.9/4 against the bank's 4/4 PMOS unit sets 0.225 Iref
+XMPR rs PG VDD VDD sg13_lv_pmos w=0.9u l=4u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+* same width as its copy, 1 um is enough for a cascode
+XMPRC rc PC rs VDD sg13_lv_pmos w=0.9u l=1u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+* The cut-off sits on the drain side, so that stopping the replica at the release kicks PG and PC the least.
+XMPRX VBR RUNB rc VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* same sizes as the conveyor's MNCR and MNDR
+XMNCR VBR VBR YR VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNDR YR YR VSS VSS sg13_lv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* gate area of the conveyor's MNc1C, whose source also sits near Y
+XMNCL YR VBR YR VSS sg13_lv_nmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
-* released hold, REL = NOR(X1, PD)
-XMPR1 r1 X1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMPR2 REL PD r1 VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMNR1 REL X1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* common-gate copy into the MPd replica
+* The later stages take no cascode from PC or NC, because their cut-offs would kick those rails at the release.
+* same size as Mcn
+XMNcnR ddr VBR cx VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* cut-off, as wide as the conveyor's, so it drops a few mV
+XMNcnX cx RUN YR VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* same size as MPd
+XMPdR ddr ddr dt VDD sg13_lv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* same size as the conveyor's MPdX
+XMPdX dt RUNB VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* PMOS copy into the fold diode replica
+* same size as MPc2, and its cut-off as MPc2X
+XMPc2R A2R ddr ct VDD sg13_lv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMPc2X ct RUNB VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* same size as MNf2
+XMNf2R A2R A2R VSS VSS sg13_lv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
+* last copy pulls VT down
+* same size as MNo2, so it carries the replica current and stands in for MNo2's gate area
+XMNt VT A2R tx VSS sg13_lv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* cut-off as in the conveyor's copies
+XMNtX tx RUN VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* timer capacitor
+* A 7 x 7 um MIM (about 75 fF) adds 0.1 to 0.3 us past the replica. It sits between VT and VDD, so VT starts at
+* VDD with the capacitor discharged and follows supply steps together with the trip gate's source.
+XCT VT VDD cap_cmim w=7u l=7u
+* discharge switch, 1 um resets about 0.1 pF well inside a 100 ns power-down
+XMPTR VT PDB VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* replica reset in power-down
+* Every replica node is parked, so that even a short power-down gives the full delay at the next release.
+* 0.5 um switches settle their nodes within 100 ns
+XMNPV VBR PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNPY YR PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPPD ddr PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNPA A2R PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* trip, REL = NOR(VT, PD)
+* a strong PMOS stack against a weak long NMOS trips high, so VT needs a short swing
+XMPR1 r1 VT VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPR2 REL PD r1 VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNR1 REL VT VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* minimum, it only holds REL low in power-down
 XMNR2 REL PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
+* latch the trip until the next power-down
+* 0.2 um, because a 0.13 um NMOS leaks 40 nA/um at 85 C with VT at VDD in power-down
+XMNK VT REL VSS VSS sg13_lv_nmos w=0.3u l=0.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* replica enable, RUN = NOR(REL, PD), and its inverse
+* RUN is low in power-down, so its cut-offs are the replica's power-down cut-offs too.
+* minimum logic, the cut-off gates are its only load
+XMPE1 e1 REL VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPE2 RUN PD e1 VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNE1 RUN REL VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNE2 RUN PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPEB RUNB RUN VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMNEB RUNB RUN VSS VSS sg13_lv_nmos w=0.3u l=0.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
 * HOLD
+* NMOS at 0.2 um against its leakage with HOLD high in power-down
 XMPH HOLD REL VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMNH HOLD REL VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNH HOLD REL VSS VSS sg13_lv_nmos w=0.3u l=0.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * wire loads
 C1 SW VSS 5f
 C2 SWB VSS 5f
 C3 OUT VSS 10f
-C4 TIMER VSS 5f
-C5 REL VSS 5f
-C6 HOLD VSS 5f
+C4 REL VSS 5f
+C5 HOLD VSS 5f
+C6 VBR VSS 10f
+C7 ddr VSS 10f
+C8 A2R VSS 10f
+C9 VT VSS 5f
+C10 RUN VSS 5f
+C11 RUNB VSS 5f
 
 .ends
