@@ -9,7 +9,7 @@ XMndi PDB PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u p
 * reference diode, low-voltage cascode
 * 30 um2 unit for 1.0 % per mirror stage at gm/Id near 12
 XMN0 n0 NG s0 VSS sg13_lv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMNC0 NG NC n0 VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMNC0 NG NC n0 VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * source cut-off, matched by one in every NMOS copy
 XMNX0 s0 PDB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * cascode bias stacked on the diode, so NC needs no branch of its own
@@ -23,19 +23,19 @@ XMPI0 IREF PD NC VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.6
 * PMOS reference diode fed by a unit NMOS copy
 * 16 um2 PMOS unit for 1.0 % per stage
 XMN2 n2 NG s2 VSS sg13_lv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMNC2 PG NC n2 VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMNC2 PG NC n2 VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNX2 s2 PDB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPC2 PG PC p2 VDD sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMPC2 PG PC p2 VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMP2 p2 PG t2 VDD sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMPX2 t2 PD VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* PC bias, quarter-unit NMOS copy into a narrow PMOS diode
+* PC bias, half-unit NMOS copy into a narrow PMOS diode
 * a stacked drop as on the NMOS side leaves the PG branch no headroom at 1.08 V
-* W/L 1/16 at Iref / 4 sets MP2 near 0.15 V of drain voltage
-XMN3 n3 NG s3 VSS sg13_lv_nmos w=0.75u l=10u as=0.255p ad=0.255p ps=2.18u pd=2.18u
-XMNC3 PC NC n3 VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* W/L 1/8 at Iref / 2 sets MP2 near 0.15 V of drain voltage, and Iref / 2 settles PC within the wake-up
+XMN3 n3 NG s3 VSS sg13_lv_nmos w=1.5u l=10u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMNC3 PC NC n3 VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNX3 s3 PDB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPB3 PC PC t3 VDD sg13_lv_pmos w=0.25u l=4u as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XMPB3 PC PC t3 VDD sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPX3 t3 PD VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * bias rails parked in power-down

@@ -6,10 +6,11 @@
 XMpdi PDB PD VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMndi PDB PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* replica of MNd and Mcn at half width and Iref / 2, sets the common-gate bias VB
-* Iq = Iref in the X branch keeps the fold nodes' smallest current near 0.4 Iref, which the 300 ns step needs
-XMPQ q1 PG tq VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPQC VB PC q1 VDD sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* replica of MNd and Mcn at half width, sets the common-gate bias VB
+* Iq near Iref in the X branch keeps the fold nodes' smallest current near 0.4 Iref, which the 300 ns step needs
+* 0.4 Iref here gives Iq = Iref, because Mcn's drain sits 0.2 V above the replica's and its current rises with it
+XMPQ q1 PG tq VDD sg13_lv_pmos w=1.6u l=4u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XMPQC VB PC q1 VDD sg13_lv_pmos w=1.6u l=1u as=0.544p ad=0.544p ps=3.88u pd=3.88u
 XMPQX tq PD VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNCR VB VB Y VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNDR Y Y VSS VSS sg13_lv_nmos w=1.5u l=10u as=0.51p ad=0.51p ps=3.68u pd=3.68u
@@ -20,7 +21,7 @@ XMNd IN IN VSS VSS sg13_lv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMcn dd VB IN VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * MPd is wide to leave Mcn headroom at 1.08 V and -20 C
 * its low-voltage cascode gives it the same drain voltage as its copy
-XMPdC dd PC dds VDD sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMPdC dd PC dds VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMPd dds dd t0 VDD sg13_lv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMPdX t0 PD VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -34,22 +35,22 @@ XMNc1 a1 IN VSS VSS sg13_lv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * cascode from VB, a copy of Mcn, holds the copy's drain near X
 XMNc1C a1c VB a1 VSS sg13_lv_nmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 XMNc1X a1x PDB a1c VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPf1C a1x PC f1s VDD sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMPf1C a1x PC f1s VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMPf1 f1s a1x VDD VDD sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMPo1 o1s a1x VDD VDD sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPo1C CMP PC o1s VDD sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMPo1C CMP PC o1s VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * negative path, PMOS copy of MPd folded into an NMOS diode
 XMPc2 a2s dd t2 VDD sg13_lv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMPc2X t2 PD VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPc2C a2 PC a2s VDD sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMNf2C a2 NC f2s VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMPc2C a2 PC a2s VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNf2C a2 NC f2s VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNf2 f2s a2 s2f VSS sg13_lv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * source cut-off, matched by the one in MNo2's source
 XMNf2X s2f PDB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNo2 o2s a2 s2 VSS sg13_lv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMNo2X s2 PDB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNo2C CMP NC o2s VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMNo2C CMP NC o2s VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * wire loads
 C1 IN VSS 20f

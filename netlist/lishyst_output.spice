@@ -74,13 +74,14 @@ XCT VT VDD cap_cmim w=7u l=7u
 * discharge switch, 1 um resets about 0.1 pF well inside a 100 ns power-down
 XMPTR VT PDB VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* replica reset in power-down
-* Every replica node is parked, so that even a short power-down gives the full delay at the next release.
+* replica parked while it is not running
+* Every replica node is parked in power-down, so that even a short power-down gives the full delay at the next
+* release, and after the release, so that no replica node floats while the slicer listens.
 * 0.5 um switches settle their nodes within 100 ns
-XMNPV VBR PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMNPY YR PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPPD ddr PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMNPA A2R PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNPV VBR RUNB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNPY YR RUNB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPPD ddr RUN VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNPA A2R RUNB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * trip, REL = NOR(VT, PD)
 * a strong PMOS stack against a weak long NMOS trips high, so VT needs a short swing
