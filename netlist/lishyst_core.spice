@@ -29,13 +29,14 @@ XMPS pp SW CMP VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68
 XMPT VSS SWB pp VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * CMP clamps
-* they keep the copies out of deep triode, so CMP starts each decision 0.2 to 0.4 V from the trip
-* the NC-gated device sets the low level at slow and the PG-gated one at fast, where the trip is higher
-* the NMOS clamps are cut during the hold, where they would fight the hold clamp
-XMNCL cl NC CMP VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMNCM cl PG CMP VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* They keep the copies out of deep triode, so CMP starts each decision 0.2 to 0.4 V from the trip.
+* The NC-gated device sets the low level at slow and the PG-gated one at fast, where the trip is higher.
+* All three are long and narrow, so that each passes under 1 % of Iref within 0.1 V of the trip.
+* The NMOS clamps are cut during the hold, where they would fight the hold clamp.
+XMNCL cl NC CMP VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMNCM cl PG CMP VSS sg13_lv_nmos w=0.15u l=6u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMPCX cl HOLD VDD VDD sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPCL VSS PC CMP VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPCL VSS PC CMP VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * hold clamp
 * small gate area, because it is on through the power-down; 0.5 um keeps its leakage at 85 C near 0.1 % of Iref

@@ -1,0 +1,53 @@
+* lishyst CMP trip against the CMP window
+
+* The comparison node is driven from a swept source with the loop open. One core and output stage give the
+* trip of inv1 through the buffer; two more cores with their switches held give the window of each copy,
+* and two conveyors at +-1.2 Iref the window of each conveyor output.
+
+* supplies and bank
+Vdd vdd 0 {vdd}
+Vpd pd 0 0
+Iref vdd iref {iref}
+Xbank vdd 0 iref pd ng nc pg pc lishyst_bank
+
+* trip, open loop
+Vcmp cmp 0 0
+Xcore vdd 0 pd cmp buf sw swb hold ng nc pg pc lishyst_core
+Xout vdd 0 pd buf sw swb hold out ng nc pg pc lishyst_output
+
+* NMOS copy into CMP, switch held on
+Vsn cmp cmpn 0
+Vswn swn 0 {vdd}
+Vswbn swbn 0 0
+Vheld held 0 0
+Xcoren vdd 0 pd cmpn bufn swn swbn held ng nc pg pc lishyst_core
+
+* PMOS copy into CMP, switch held on
+Vsp cmp cmpp 0
+Vswp swp 0 0
+Vswbp swbp 0 {vdd}
+Xcorep vdd 0 pd cmpp bufp swp swbp held ng nc pg pc lishyst_core
+
+* conveyor outputs, each carrying 1.2 Iref
+Iinp 0 inp {1.2 * iref}
+Vscp cmp cp 0
+Xconvp vdd 0 pd inp cp ng nc pg pc lishyst_conveyor
+Iinm inm 0 {1.2 * iref}
+Vscm cmp cm 0
+Xconvm vdd 0 pd inm cm ng nc pg pc lishyst_conveyor
+
+* flop load on OUT
+Vflop vflop 0 {vdd}
+Xflop q qn 0 out vflop vflop 0 sg13g2_dfrbp_1
+
+.control
+set num_threads=1
+save v(vdd) v(sw) i(Vsn) i(Vsp) i(Vscp) i(Vscm)
+
+* sweep CMP across the supply
+dc Vcmp 0 1.32 2m
+
+set wr_singlescale
+set wr_vecnames
+wrdata trip_window.dat v(vdd) v(sw) i(Vsn) i(Vsp) i(Vscp) i(Vscm)
+.endc
