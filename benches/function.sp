@@ -28,7 +28,7 @@ Xflop q qn clk out vflop vflop 0 sg13g2_dfrbp_1
 
 .control
 set num_threads=1
-save v(out) v(q) v(in) v(clk) i(Vsense)
+save v(out) v(q) v(in) v(clk) @iin[current]
 
 * find the zero-input IN voltage and return the source there
 op
@@ -44,5 +44,5 @@ tran 2n 36u
 * waveforms for the bit count
 set wr_singlescale
 set wr_vecnames
-wrdata function.dat v(clk) v(q) i(Vsense)
+wrdata function.dat v(clk) v(q) @iin[current]
 .endc

@@ -13,7 +13,7 @@ Xbank vdd 0 iref pd ng nc pg pc lishyst_bank
 * trip, open loop
 Vcmp cmp 0 0
 Xcore vdd 0 pd cmp buf sw swb hold ng nc pg pc lishyst_core
-Xout vdd 0 pd buf sw swb hold out ng nc pg pc lishyst_output
+Xout vdd 0 pd buf sw swb hold out pg pc lishyst_output
 
 * NMOS copy into CMP, switch held on
 Vsn cmp cmpn 0

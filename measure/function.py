@@ -3,10 +3,10 @@
 from .waves import MeasureError, crossings, read, value_at
 
 
-def bits_right(path, bits, settle=0.5e-6, least_input=0.5e-6):
-    """Compare Q, settle after each clock edge that falls inside a bit, with the sign of the input current at that edge."""
-    waves = read(path, ["v(clk)", "v(q)", "i(vsense)"])
-    time, clock, q, current = waves["time"], waves["v(clk)"], waves["v(q)"], waves["i(vsense)"]
+def bits_right(path, bits, settle=0.5e-6, least_input=1e-6):
+    """Compare Q, settle after each clock edge that falls inside a bit, with the sign of the source current at that edge."""
+    waves = read(path, ["v(clk)", "v(q)", "@iin[current]"])
+    time, clock, q, current = waves["time"], waves["v(clk)"], waves["v(q)"], waves["@iin[current]"]
     half = max(clock) / 2
     if half <= 0:
         raise MeasureError("the clock never rises")

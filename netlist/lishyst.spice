@@ -4,5 +4,5 @@
 Xbank VDD VSS IREF PD NG NC PG PC lishyst_bank
 Xconv VDD VSS PD IN CMP NG NC PG PC lishyst_conveyor
 Xcore VDD VSS PD CMP BUF SW SWB HOLD NG NC PG PC lishyst_core
-Xout VDD VSS PD BUF SW SWB HOLD OUT NG NC PG PC lishyst_output
+Xout VDD VSS PD BUF SW SWB HOLD OUT PG PC lishyst_output
 .ends

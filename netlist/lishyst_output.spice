@@ -1,6 +1,6 @@
 * lishyst output stage and wake timer
 
-.subckt lishyst_output VDD VSS PD BUF SW SWB HOLD OUT NG NC PG PC
+.subckt lishyst_output VDD VSS PD BUF SW SWB HOLD OUT PG PC
 
 * inv1, gated by the released hold
 * the strong long PMOS and weak long NMOS put the trip near 0.65 VDD, so CMP trips inside its window at every corner

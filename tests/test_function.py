@@ -22,7 +22,7 @@ def record(path, captured, vdd=1.2):
         clock += [(edge - 1e-9, 0), (edge, vdd), (edge + 1e-6 - 1e-9, vdd), (edge + 1e-6, 0)]
         level = vdd if captured[index] else 0
         q += [(edge + 0.1e-9, q[-1][1]), (edge + 0.2e-9, level)]
-    write(path, {"time": TIME, "v(clk)": pwl(clock, TIME), "v(q)": pwl(q, TIME), "i(vsense)": pwl(current, TIME)})
+    write(path, {"time": TIME, "v(clk)": pwl(clock, TIME), "v(q)": pwl(q, TIME), "@iin[current]": pwl(current, TIME)})
 
 
 def test_every_bit_right(tmp_path):
@@ -51,7 +51,7 @@ def test_wrong_bit_count_fails(tmp_path):
 
 def test_missing_column_fails(tmp_path):
     write(tmp_path / "function.dat", {"time": TIME[:10], "v(clk)": [0.0] * 10, "v(q)": [0.0] * 10})
-    with pytest.raises(MeasureError, match="lacks i\\(vsense\\)"):
+    with pytest.raises(MeasureError, match="lacks @iin"):
         bits_right(tmp_path / "function.dat", 16)
 
 
