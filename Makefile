@@ -38,16 +38,20 @@ review-runs: trip-window powerdown-input wake-pulse wake-strong
 
 trip-window:
 	mkdir -p $(RUNS)
-	signoff sim $(REVIEW) trip_window --out build/signoff/trip_window -j $(JOBS) 2>&1 | tee $(RUNS)/trip_window.txt
+	echo "# written by make $@ from signoff sim $(REVIEW) trip_window" > $(RUNS)/trip_window.txt
+	signoff sim $(REVIEW) trip_window --out build/signoff/trip_window -j $(JOBS) 2>&1 | tee -a $(RUNS)/trip_window.txt
 
 powerdown-input:
 	mkdir -p $(RUNS)
-	signoff sim $(REVIEW) powerdown_input --out build/signoff/powerdown_input -j $(JOBS) 2>&1 | tee $(RUNS)/powerdown_input.txt
+	echo "# written by make $@ from signoff sim $(REVIEW) powerdown_input" > $(RUNS)/powerdown_input.txt
+	signoff sim $(REVIEW) powerdown_input --out build/signoff/powerdown_input -j $(JOBS) 2>&1 | tee -a $(RUNS)/powerdown_input.txt
 
 wake-pulse:
 	mkdir -p $(RUNS)
-	signoff sim $(REVIEW) wake_pulse --out build/signoff/wake_pulse -j $(JOBS) 2>&1 | tee $(RUNS)/wake_pulse.txt
+	echo "# written by make $@ from signoff sim $(REVIEW) wake_pulse" > $(RUNS)/wake_pulse.txt
+	signoff sim $(REVIEW) wake_pulse --out build/signoff/wake_pulse -j $(JOBS) 2>&1 | tee -a $(RUNS)/wake_pulse.txt
 
 wake-strong:
 	mkdir -p $(RUNS)
-	signoff sim $(REVIEW) wake_rise --out build/signoff/wake_strong -j $(JOBS) 2>&1 | tee $(RUNS)/wake_strong.txt
+	echo "# written by make $@ from signoff sim $(REVIEW) wake_rise" > $(RUNS)/wake_strong.txt
+	signoff sim $(REVIEW) wake_rise --out build/signoff/wake_strong -j $(JOBS) 2>&1 | tee -a $(RUNS)/wake_strong.txt

@@ -1,8 +1,6 @@
 * lishyst CMP trip against the CMP window
 
-* The comparison node is driven from a swept source with the loop open. One core and output stage give the
-* trip of inv1 through the buffer; two more cores with their switches held give the window of each copy,
-* and two conveyors at +-1.2 Iref the window of each conveyor output.
+.include sg13g2_stdcell.spice
 
 * supplies and bank
 Vdd vdd 0 {vdd}
@@ -11,11 +9,13 @@ Iref vdd iref {iref}
 Xbank vdd 0 iref pd ng nc pg pc lishyst_bank
 
 * trip, open loop
+* CMP comes from a swept source, so inv1 switches through the buffer without regeneration.
 Vcmp cmp 0 0
 Xcore vdd 0 pd cmp buf sw swb hold ng nc pg pc lishyst_core
 Xout vdd 0 pd buf sw swb hold out pg pc lishyst_output
 
 * NMOS copy into CMP, switch held on
+* The cores below give the window of each copy with the clamps in it, so a clamp that leaks near the trip narrows it.
 Vsn cmp cmpn 0
 Vswn swn 0 {vdd}
 Vswbn swbn 0 0

@@ -36,7 +36,7 @@ The plan was reviewed before design work by reading it against the specification
      - The mismatch budget does not close at 1.25 % a stage.
      - serious
      - NMOS mirror units of 3/10 (30 um2) and PMOS units of 4/4 and 8/4. Copies are repeated instances.
-     - threshold_mismatch rows, 30 samples at tt (7.0 % and 8.2 %), and the review rows corner_threshold_pos and corner_threshold_neg at slow and fast.
+     - threshold_mismatch rows, 30 samples at tt (7.0 % and 8.2 %), and the review rows corner_threshold_pos and corner_threshold_neg at slow and fast (7.5 % at fast and 9.0 % at slow).
    * - F6
      - The step budget misses a node and most of the CMP swing. The first cut took 453 ns at tt.
      - serious
@@ -65,13 +65,13 @@ The plan was reviewed before design work by reading it against the specification
    * - F11
      - Negative input in power-down drives X below VSS.
      - serious (reliability)
-     - A diode (10/0.5) behind a PD switch holds X up and carries nothing at zero input.
-     - Review row powerdown_negative_input at -2 uA; make target ``powerdown-input``. Lowest X -0.264 V at slow.
+     - A diode (20/1) behind a PD switch holds X up and carries nothing at zero input.
+     - Review row powerdown_negative_input at -2 uA; make target ``powerdown-input``. Lowest X -0.218 V at slow.
    * - F12
      - The mismatch run takes longer than planned.
      - minor
      - Ramps are slow only within 15 % of each threshold. One thresholds run takes about 7 s at 1 uA.
-     - The README records the time of the whole CI run.
+     - The README records the time of the whole CI run (281 s on 8 cores).
    * - F13
      - The conveyor's port list lacks its cascode biases.
      - minor
@@ -86,7 +86,7 @@ The plan was reviewed before design work by reading it against the specification
      - Skewed NMOS and PMOS thresholds put the CMP trip outside its window.
      - serious
      - inv1 was sized against the trip at sf and fs as well. A replica-set trip was not needed.
-     - Review rows at sf and fs: trip_margin, skew_threshold_pos and _neg (30 samples), skew_step_up and _down, skew_wake_hold and skew_wake_rise.
+     - Review rows at sf and fs: trip_margin (0.107 V at fs), skew_threshold_pos and _neg (7.2 % and 8.2 %, 30 samples), skew_step_up and _down (250 and 231 ns), skew_wake_hold and skew_wake_rise (1.26 us).
    * - R3
      - The step budget gives CMP its full overdrive too early, and the real total exceeds 300 ns.
      - serious

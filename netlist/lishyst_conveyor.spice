@@ -26,9 +26,10 @@ XMPd dds dd t0 VDD sg13_lv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMPdX t0 PD VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * power-down path for negative input
-* the diode holds IN above -0.3 V at 2 uA, and the cut-off keeps it out of the active loop
+* The 20/1 diode holds IN near -0.22 V at 2 uA and -20 C, inside the -0.3 V limit with margin.
+* The cut-off keeps it out of the active loop.
 XMNNX nx PD VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNNP nx nx IN VSS sg13_lv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMNNP nx nx IN VSS sg13_lv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * positive path, NMOS copy of MNd folded into a PMOS diode
 XMNc1 a1 IN VSS VSS sg13_lv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u

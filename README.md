@@ -71,9 +71,11 @@ The project's own configuration, signoff/lishyst_review.toml, holds the cases fr
 |---|---|---|---|
 | CMP trip to the nearer window edge | at least 0.1 V | 0.101 V | tt, 4 uA |
 | power-down current with +2 uA at IN | 50 nA | 43 nA | fast |
-| lowest IN voltage in power-down at -2 uA | above -0.3 V | -0.264 V | slow |
+| lowest IN voltage in power-down at -2 uA | above -0.3 V | -0.218 V | slow |
 | highest OUT after a 100 ns power-down | 10 % of VDD | 0.002 % | fast |
 | release to OUT rising at 2 uA | 2 us | 1.19 us | slow |
+| Ith+ and Ith- error, mean + 3 sigma of 30 samples | within 12 % | 7.5 % and 9.0 % | fast and slow |
+| worst figure of the locked rows at sf and fs | as locked | steps 250 ns, wake 1.26 us, mismatch 8.2 % | sf, fs |
 
 doc/design_review.rst lists every review finding with the run that covers it. doc/notes/ keeps each design failure met so far with its cause and fix, and doc/runs/ keeps the recorded review runs.
 
@@ -88,7 +90,7 @@ make          # the whole slicer at typical: the function bench at tt, which pri
 make test     # installs pytest, runs the measurement tests, signoff run on both configurations, and prints signoff/pending
 ```
 
-CI runs `bash .ci/run`, which installs its Debian packages and then calls `make test`.
+CI runs `bash .ci/run`, which installs its Debian packages and then calls `make test`. A whole run took 281 s on 8 cores.
 
 While you design, run one bench at one corner, for example `signoff sim signoff/lishyst.toml step --corner tt`. The review runs are make targets (`make review-runs`, or `trip-window`, `powerdown-input`, `wake-pulse` and `wake-strong` alone), and their output is written to doc/runs/.
 
