@@ -34,24 +34,22 @@ pending:
 	@cat signoff/pending
 
 # runs from the design reviews, recorded under doc/runs, failures too
+define record
+	mkdir -p $(RUNS)
+	echo "# written by make $@ from signoff sim $(REVIEW) $(1)" > $(RUNS)/$(2).txt
+	signoff sim $(REVIEW) $(1) --out build/signoff/$(2) -j $(JOBS) 2>&1 | tee -a $(RUNS)/$(2).txt
+endef
+
 review-runs: trip-window powerdown-input wake-pulse wake-strong
 
 trip-window:
-	mkdir -p $(RUNS)
-	echo "# written by make $@ from signoff sim $(REVIEW) trip_window" > $(RUNS)/trip_window.txt
-	signoff sim $(REVIEW) trip_window --out build/signoff/trip_window -j $(JOBS) 2>&1 | tee -a $(RUNS)/trip_window.txt
+	$(call record,trip_window,trip_window)
 
 powerdown-input:
-	mkdir -p $(RUNS)
-	echo "# written by make $@ from signoff sim $(REVIEW) powerdown_input" > $(RUNS)/powerdown_input.txt
-	signoff sim $(REVIEW) powerdown_input --out build/signoff/powerdown_input -j $(JOBS) 2>&1 | tee -a $(RUNS)/powerdown_input.txt
+	$(call record,powerdown_input,powerdown_input)
 
 wake-pulse:
-	mkdir -p $(RUNS)
-	echo "# written by make $@ from signoff sim $(REVIEW) wake_pulse" > $(RUNS)/wake_pulse.txt
-	signoff sim $(REVIEW) wake_pulse --out build/signoff/wake_pulse -j $(JOBS) 2>&1 | tee -a $(RUNS)/wake_pulse.txt
+	$(call record,wake_pulse,wake_pulse)
 
 wake-strong:
-	mkdir -p $(RUNS)
-	echo "# written by make $@ from signoff sim $(REVIEW) wake_rise" > $(RUNS)/wake_strong.txt
-	signoff sim $(REVIEW) wake_rise --out build/signoff/wake_strong -j $(JOBS) 2>&1 | tee -a $(RUNS)/wake_strong.txt
+	$(call record,wake_rise,wake_strong)
