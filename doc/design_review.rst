@@ -30,7 +30,7 @@ The plan was reviewed before design work by reading it against the specification
    * - F4
      - The CMP window closes at Iref = 4 uA.
      - serious
-     - Switches are 2/0.5 NMOS and 8/0.5 PMOS (under 20 mV at 4 uA), and the cascode bias leaves the copies 0.3 to 0.45 V of drain voltage at 4 uA.
+     - Switches are 2/0.5 NMOS and 8/0.5 PMOS, and the cascode bias leaves the copies 0.3 to 0.45 V of drain voltage at 4 uA.
      - thresholds at tt and 4 uA (1.97 % and 1.15 %), trip_margin_4ua (0.101 V).
    * - F5
      - The mismatch budget does not close at 1.25 % a stage.
@@ -55,7 +55,7 @@ The plan was reviewed before design work by reading it against the specification
    * - F9
      - The conveyor's negative path settles after HOLD falls.
      - serious
-     - HOLD is timed by a replica of the negative path at 0.225 Iref with the conveyor's gate areas, which settles no sooner than the real path at 0.8 uA.
+     - HOLD is timed by a replica of the negative path at 0.225 Iref with the conveyor's gate areas. At 0.8 uA the real path carries 0.5 to 0.6 Iref, so the replica settles later than it.
      - wake_hold at every corner, 0.002 % of VDD.
    * - F10
      - A short power-down leaves the wake timer partly charged.

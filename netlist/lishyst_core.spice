@@ -12,7 +12,7 @@ XMNC1 nn NC n1 VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNX1 s1 PDB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * NMOS switch into CMP and steering device to VDD
-* 0.5 um length for its lower threshold, since the gate sees only VDD - CMP; under 20 mV at 4 uA
+* 0.5 um length for its lower threshold, since the gate sees only VDD - CMP
 * no wider, because its gate current in power-down is about 3.5 nA/um2 at 85 C
 XMNS nn SW CMP VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNT ts SWB nn VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -24,7 +24,7 @@ XMPC1 pp PC p1 VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMPX1 t1 PD VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * PMOS switch into CMP and steering device to VSS
-* its gate sees only CMP, about 0.55 V at 1.08 V, so it is wide
+* its gate sees only CMP, about 0.5 V at the slow corner, so it is wide
 XMPS pp SW CMP VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMPT VSS SWB pp VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
@@ -39,7 +39,7 @@ XMPCX cl HOLD VDD VDD sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.6
 XMPCL VSS PC CMP VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * hold clamp
-* small gate area, because it is on through the power-down; 0.5 um keeps its leakage at 85 C near 0.1 % of Iref
+* small gate area, because it is on through the power-down; at 0.5 um it leaks under 4 nA at 85 C
 XMNH CMP HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * NMOS follower, half-unit sink

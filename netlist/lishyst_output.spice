@@ -26,7 +26,7 @@ XMndi PDB PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u p
 
 * wake timer
 * HOLD is timed by a replica of the conveyor's negative path (common-gate bias, MPd, NMOS fold) at a
-* constant 0.225 Iref, below the 0.24 Iref that path carries at a 0.8 uA input. Every replica node
+* constant 0.225 Iref, below the 0.5 to 0.6 Iref that path carries at a 0.8 uA input. Every replica node
 * carries the gate area of its conveyor node, so HOLD cannot fall before the real path conducts,
 * and the delay does not grow with the input as it would with a copy of the real path.
 
