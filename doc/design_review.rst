@@ -30,7 +30,7 @@ The plan was reviewed before design work by reading it against the specification
    * - F4
      - The CMP window closes at Iref = 4 uA.
      - serious
-     - Switches are 2/0.5 NMOS and 8/0.5 PMOS, and the cascode bias leaves the copies 0.3 to 0.45 V of drain voltage at 4 uA.
+     - Switches are 2/0.5 NMOS and 8/0.5 PMOS, and the cascode bias leaves the NMOS and PMOS copies 0.41 and 0.34 V of drain voltage at 4 uA.
      - thresholds at tt and 4 uA (1.97 % and 1.15 %), trip_margin_4ua (0.101 V).
    * - F5
      - The mismatch budget does not close at 1.25 % a stage.

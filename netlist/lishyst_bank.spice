@@ -13,7 +13,7 @@ XMNC0 NG NC n0 VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * source cut-off, matched by one in every NMOS copy
 XMNX0 s0 PDB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * cascode bias stacked on the diode, so NC needs no branch of its own
-* W/L 10 leaves MN0 0.23 to 0.34 V of drain voltage over the corners at 1 uA
+* W/L 10 leaves MN0 0.21 to 0.31 V of drain voltage over the corners at 1 uA
 XMNB0 NC NC NG VSS sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * input transmission gate, so that PD alone isolates the pin
 * an NMOS alone passes too little near 0.6 V at 1.08 V and -20 C
