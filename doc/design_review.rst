@@ -41,7 +41,7 @@ The plan was reviewed before design work by reading it against the specification
      - The step budget misses a node and most of the CMP swing. The first cut took 453 ns at tt.
      - serious
      - CMP clamps, Iq = Iref, and no TIMER copy on the NMOS fold node (see R3).
-     - step rows at every corner. Slowest 266 ns (rise, fast).
+     - step rows at every corner. Slowest 267 ns (rise, fast).
    * - F7
      - Power-down counts bias-gated devices as off, and the steering branch of the first cut had no cut-off (127 nA at fast).
      - serious
@@ -71,7 +71,7 @@ The plan was reviewed before design work by reading it against the specification
      - The mismatch run takes longer than planned.
      - minor
      - Ramps are slow only within 15 % of each threshold. One thresholds run takes about 7 s at 1 uA.
-     - The README records the time of the whole CI run (281 s on 8 cores).
+     - The README records the time of the whole CI run (288 s on 8 cores).
    * - F13
      - The conveyor's port list lacks its cascode biases.
      - minor
@@ -86,9 +86,9 @@ The plan was reviewed before design work by reading it against the specification
      - Skewed NMOS and PMOS thresholds put the CMP trip outside its window.
      - serious
      - inv1 was sized against the trip at sf and fs as well. A replica-set trip was not needed.
-     - Review rows at sf and fs: trip_margin (0.107 V at fs), skew_threshold_pos and _neg (7.2 % and 8.2 %, 30 samples), skew_step_up and _down (250 and 231 ns), skew_wake_hold and skew_wake_rise (1.26 us).
+     - Review rows at sf and fs: trip_margin (0.107 V at fs), skew_threshold_pos and _neg (7.2 % and 8.2 %, 30 samples), skew_step_up and _down (250 and 232 ns), skew_wake_hold and skew_wake_rise (1.26 us).
    * - R3
      - The step budget gives CMP its full overdrive too early, and the real total exceeds 300 ns.
      - serious
      - The CMP clamps are part of the base design, and Iq was raised to Iref within the 12 uA limit.
-     - step rows at every corner, with 266 ns the slowest. The 150 ns stretch rows are missed.
+     - step rows at every corner, with 267 ns the slowest. The 150 ns stretch rows are missed.

@@ -54,8 +54,8 @@ Every figure is from the schematic with the kit's corner models and junction are
 | Ith+ error, mean + 3 sigma of 30 mismatch samples | within 12 % | 7.0 % | tt |
 | Ith- error, mean + 3 sigma of 30 mismatch samples | within 12 % | 8.2 % | tt |
 | largest ramp lag | 0.5 % of Iref | 0.34 % | tt, 1 uA |
-| step -2 to +2 uA, input edge to OUT at VDD/2 | 300 ns | 266 ns | fast |
-| step +2 to -2 uA | 300 ns | 250 ns | fast |
+| step -2 to +2 uA, input edge to OUT at VDD/2 | 300 ns | 267 ns | fast |
+| step +2 to -2 uA | 300 ns | 251 ns | fast |
 | active supply current, including IREF | 12 uA | 10.2 uA | tt, OUT low |
 | power-down supply current, reference off | 50 nA | 46 nA | fast |
 | highest OUT after release at 0.8 uA | 10 % of VDD | 0.002 % | fast |
@@ -63,7 +63,7 @@ Every figure is from the schematic with the kit's corner models and junction are
 | OUT rising edges after release at 1.2 uA | 1 | 1 | every corner |
 | model step error against the transistors | 20 % | not built | pending |
 
-The stretch rows are missed: the step takes 266 ns against 150 ns, and the mismatch error is 7.0 % and 8.2 % against 6 %.
+The stretch rows are missed: the step takes 267 ns against 150 ns, and the mismatch error is 7.0 % and 8.2 % against 6 %.
 
 The project's own configuration, signoff/lishyst_review.toml, holds the cases from the design reviews at the three corners and at the skewed process corners sf and fs (1.2 V, 27 C). It also runs the mismatch rows at slow and fast, because the locked mismatch rows draw their samples at tt only.
 
@@ -90,7 +90,7 @@ make          # the whole slicer at typical: the function bench at tt, which pri
 make test     # installs pytest, runs the measurement tests, signoff run on both configurations, and prints signoff/pending
 ```
 
-CI runs `bash .ci/run`, which installs its Debian packages and then calls `make test`. A whole run took 281 s on 8 cores.
+CI runs `bash .ci/run`, which installs its Debian packages and then calls `make test`. A whole run took 288 s on 8 cores.
 
 While you design, run one bench at one corner, for example `signoff sim signoff/lishyst.toml step --corner tt`. The review runs are make targets (`make review-runs`, or `trip-window`, `powerdown-input`, `wake-pulse` and `wake-strong` alone), and their output is written to doc/runs/.
 

@@ -1,7 +1,7 @@
 # CMP trip against its window
 
-With inv1 sized 2/0.13 PMOS and 0.5/0.5 NMOS, the CMP trip fell from 0.67 V at fast to 0.35 V at slow, below the slow window (0.35 to 0.88 V). The NMOS copy then sank only 0.44 uA at the decision. This was seen on the schematic in a DC sweep of CMP with the loop open, now the trip_window bench.
+With inv1 sized 2/0.13 PMOS and 0.5/0.5 NMOS, the CMP trip fell from 0.67 V at fast to 0.35 V at slow, at the lower edge of the slow window (0.345 to 0.88 V). The NMOS copy then sank only 0.44 uA at the decision. This was seen on the schematic in a DC sweep of CMP with the loop open, now the trip_window bench.
 
-Sizing alone does not fix the spread, because the buffer's shift and inv1's trip both follow the PMOS threshold. Seven inv1 sizings were swept at tt, slow, fast, sf, fs and three crossings (1.08 V at 85 C, and ff at -20 C). The strong long PMOS (8/1) against a weak long NMOS (0.15/4) was the only one that kept the trip 0.1 V inside every window. The weak NMOS also limits inv1's current while BUF rests near 0.5 V in the low state, to about 0.9 uA at tt (the supply bench's low state less its high state).
+Sizing alone does not fix the spread, because the buffer's shift and inv1's trip both follow the PMOS threshold. Fifteen inv1 sizings were swept at tt, slow, fast, sf and fs, and at three crossings (fs and ss at 1.08 V and 85 C, ff at 1.32 V and -20 C). Two of them kept the trip 0.1 V inside every window, and the strong long PMOS (8/1) against a weak long NMOS (0.15/4) had the larger margin. The weak NMOS also limits inv1's current while BUF rests near 0.5 V in the low state, to about 0.9 uA at tt (the supply bench's low state less its high state).
 
 The review configuration holds this as trip_margin at five corners and trip_margin_4ua at 4 uA.
