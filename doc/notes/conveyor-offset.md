@@ -6,4 +6,4 @@ The first conveyor had an output offset of 80 nA at zero input (tt, schematic, b
 - MNd's copy got a cascode from VB, the common-gate bias. Its drain then sits near X. The cascode is three times Mcn's width, which balances the two thresholds at the current ratio found at a threshold.
 - The NMOS fold diode got a source cut-off matched to the one in its output copy. A 0.5 mV drop there had cost 0.7 % of gain.
 
-The replica that sets VB runs at 0.4 Iref to give Iq = Iref. Mcn's drain sits 0.2 V above the replica's, and its current rose 27 % with it. At the end of this work the thresholds bench reads +0.96 % and +1.82 % at tt and 1 uA (schematic, `signoff sim signoff/lishyst.toml thresholds --corner tt`).
+The replica that sets VB runs at 0.4 Iref to give Iq = Iref. Mcn's drain sits 0.2 V above the replica's, and its current rose 27 % with it. At the end of this work the thresholds bench reads +0.96 % and +1.82 % at tt and 1 uA (schematic, `make test`).
