@@ -1,6 +1,6 @@
 * lishyst mirror bank
 
-.subckt lishyst_bank VDD VSS IREF PD NG NC PG PC
+.subckt lishyst_bank VDD VSS IREF PD NG NC PG PC ICN ICP
 
 * power-down inverter
 XMpdi PDB PD VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -38,6 +38,18 @@ XMNX3 s3 PDB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XMPB3 PC PC t3 VDD sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPX3 t3 PD VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* NMOS threshold copy, drain ICN to the core's switch pair
+* same unit and cut-off as MN0, drawn in one array with it
+XMN1 n1 NG s1 VSS sg13_lv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMNC1 ICN NC n1 VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNX1 s1 PDB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* PMOS threshold copy, drain ICP to the core's switch pair
+* same unit and cut-off as MP2, drawn in one array with it
+XMP1 p1 PG t1 VDD sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPC1 ICP PC p1 VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPX1 t1 PD VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * bias rails parked in power-down
 XMNP0 NG PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMNP1 NC PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -50,5 +62,7 @@ C2 NC VSS 20f
 C3 PG VSS 20f
 C4 PC VSS 20f
 C5 IREF VSS 10f
+C6 ICN VSS 5f
+C7 ICP VSS 5f
 
 .ends

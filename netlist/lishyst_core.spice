@@ -1,32 +1,22 @@
 * lishyst steering comparator core
 
-.subckt lishyst_core VDD VSS PD CMP BUF SW SWB HOLD NG NC PG PC
+.subckt lishyst_core VDD VSS PD CMP BUF SW SWB HOLD ICN ICP NG NC PG PC
 
 * power-down inverter
 XMpdi PDB PD VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMndi PDB PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* NMOS copy of Iref, same unit and cut-off as the bank diode
-XMN1 n1 NG s1 VSS sg13_lv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMNC1 nn NC n1 VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMNX1 s1 PDB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
 * NMOS switch into CMP and steering device to VDD
 * 0.5 um length for its lower threshold, since the gate sees only VDD - CMP
 * no wider, because its gate current in power-down is about 3.5 nA/um2 at 85 C
-XMNS nn SW CMP VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNT ts SWB nn VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNS ICN SW CMP VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNT ts SWB ICN VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNTX ts PD VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* PMOS copy of Iref, same unit and cut-off as the bank diode
-XMP1 p1 PG t1 VDD sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPC1 pp PC p1 VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPX1 t1 PD VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * PMOS switch into CMP and steering device to VSS
 * its gate sees only CMP, about 0.5 V at the slow corner, so it is wide
-XMPS pp SW CMP VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMPT VSS SWB pp VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMPS ICP SW CMP VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMPT VSS SWB ICP VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * CMP clamps
 * They keep the copies out of deep triode, so CMP starts each decision 0.2 to 0.4 V from the trip.
@@ -55,8 +45,8 @@ XMPFX tf PD VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68
 
 * wire loads
 C1 CMP VSS 15f
-C2 nn VSS 5f
-C3 pp VSS 5f
+C2 ICN VSS 5f
+C3 ICP VSS 5f
 C4 f1 VSS 5f
 C5 BUF VSS 5f
 
