@@ -2,10 +2,11 @@
 
 CONFIG := signoff/lishyst.toml
 REVIEW := signoff/lishyst_review.toml
+CROSSINGS := benches/crossings.toml
 JOBS ?= $(shell nproc)
 RUNS := doc/runs
 
-.PHONY: all function deps test pytest signoff pending review-runs trip-window powerdown-input wake-pulse wake-strong
+.PHONY: all function deps test pytest signoff pending review-runs trip-window powerdown-input wake-pulse wake-strong crossings
 
 # whole slicer at typical: 16-bit pattern into the flop
 all: function
@@ -53,3 +54,10 @@ wake-pulse:
 
 wake-strong:
 	$(call record,wake_rise,wake_strong)
+
+# short benches once at every crossing of the supply, temperature and process ranges, failures too
+crossings:
+	mkdir -p $(RUNS)
+	echo "# written by make $@ from signoff sim $(CROSSINGS) at every corner of that file" > $(RUNS)/crossings.txt
+	signoff sim $(CROSSINGS) function thresholds step powerdown wake_hold wake_rise trip_window \
+	  --out build/signoff/crossings -j $(JOBS) 2>&1 | tee -a $(RUNS)/crossings.txt
