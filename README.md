@@ -8,14 +8,15 @@ All circuits are first-cut transistor netlists. Nothing is drawn yet, so every f
 
 ```
             +--------------+  CMP   +-------------------------+  BUF   +-----------------------+
- IN ------->| conveyor     |------->| core: copies, switches, |------->| output: inv1 (gated), |---> OUT
+ IN ------->| conveyor     |------->| core: switches,         |------->| output: inv1 (gated), |---> OUT
  (X)        | class AB     | +Iin   | steering, clamps,       |<-------| inv2, wake timer      |
             +--------------+        | buffer, hold clamp      | SW SWB | (replica of the       |
                 ^                   +-------------------------+ HOLD   |  negative path)       |
-                | NG NC PG PC                 ^ NG NC PG PC            +-----------------------+
-            +---+-----------------------------+-----------------------------------+ PG PC
- IREF ----->| mirror bank: low-voltage cascode copies of Iref                     |
- PD ------->+----------------------------------------------------------------------+  (PD goes to every block)
+                | NG NC PG PC          ^ ICN ICP  ^ NG NC PG PC        +-----------------------+
+                |                      |          |                              ^ PG PC
+            +---+----------------------+----------+------------------------------+-------+
+ IREF ----->| mirror bank: cascode diodes and the two cascoded copies of Iref             |
+ PD ------->+------------------------------------------------------------------------------+  (PD goes to every block)
 ```
 
 A current pushed into IN enters the conveyor's X node, one NMOS gate-source voltage above VSS. The conveyor folds each of its two paths once and delivers +Iin into CMP. In the low state SW is high, so the core's NMOS copy of Iref sinks from CMP while its PMOS copy is steered to VSS. When the input exceeds +Iref, CMP rises, the two-follower buffer moves BUF, inv1 pulls SW low and the PMOS copy is switched into CMP. The loop holds until the input falls below -Iref. OUT is high above +Iref and low below -Iref.
