@@ -45,23 +45,23 @@ The plan was reviewed before design work by reading it against the specification
    * - F7
      - Power-down counts bias-gated devices as off, and the steering branch of the first cut had no cut-off (127 nA at fast).
      - serious
-     - A PD cut-off in every branch, logic that is off in power-down at 0.2 um NMOS and 0.3 um PMOS, and smaller gates that stay on.
-     - supply_powerdown at every corner. 46 nA at fast, under the 50 nA limit but above the 25 nA target.
+     - A PD cut-off in every branch, logic that is off in power-down at 0.13 um NMOS and 0.3 um PMOS, and HOLD low in power-down so that the clamps lift CMP and ICN and no core gate stays on across the supply.
+     - supply_powerdown at every corner. 19.3 nA at fast and at most that in every crossing (``signoff sim benches/crossings.toml powerdown``), under the 50 nA limit and the 35 nA aim.
    * - F8
      - The copies of MNd draw supply current in power-down.
      - serious
      - The copies are cut by PDB, and MNd stays connected.
-     - Review row powerdown_positive_input at +2 uA; make target ``powerdown-input``. 43 nA at fast.
+     - Review row powerdown_positive_input at +2 uA; make target ``powerdown-input``. 18.1 nA at fast (``signoff sim signoff/lishyst_review.toml powerdown_input``).
    * - F9
      - The conveyor's negative path settles after HOLD falls.
      - serious
      - HOLD is timed by a replica of the negative path at 0.225 Iref with the conveyor's gate areas. At 0.8 uA the real path carries 0.5 to 0.6 Iref, so the replica settles later than it.
-     - wake_hold at every corner, 0.002 % of VDD.
+     - wake_hold at every corner, 0.011 % of VDD at worst (``signoff sim benches/crossings.toml wake_hold``).
    * - F10
      - A short power-down leaves the wake timer partly charged.
      - serious
      - PD discharges the timer capacitor through its own switch and parks every replica node.
-     - Review row wake_after_short_powerdown (100 ns PD pulse); make target ``wake-pulse``. OUT peaks at 0.002 % of VDD.
+     - Review row wake_after_short_powerdown (100 ns PD pulse); make target ``wake-pulse``. OUT peaks at 0.010 % of VDD (``signoff sim signoff/lishyst_review.toml wake_pulse``).
    * - F11
      - Negative input in power-down drives X below VSS.
      - serious (reliability)

@@ -23,7 +23,9 @@ XMcn dd VB IN VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * its low-voltage cascode gives it the same drain voltage as its copy
 XMPdC dd PC dds VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMPd dds dd t0 VDD sg13_lv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMPdX t0 PD VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Cut-off at 0.3 um, because it feeds MPd's gate current in power-down and a 0.13 um PMOS leaks 4 nA/um
+* at 85 C against 0.5 nA/um. At 2 um it adds a few mV to the X branch over a 1/0.13.
+XMPdX t0 PD VDD VDD sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * power-down path for negative input
 * The 20/1 diode holds IN near -0.22 V at 2 uA and -20 C, inside the -0.3 V limit with margin.
@@ -43,7 +45,8 @@ XMPo1C CMP PC o1s VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * negative path, PMOS copy of MPd folded into an NMOS diode
 XMPc2 a2s dd t2 VDD sg13_lv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMPc2X t2 PD VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* same cut-off as MPdX
+XMPc2X t2 PD VDD VDD sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPc2C a2 PC a2s VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNf2C a2 NC f2s VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNf2 f2s a2 s2f VSS sg13_lv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u

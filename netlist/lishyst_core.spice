@@ -8,7 +8,7 @@ XMndi PDB PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u p
 
 * NMOS switch into CMP and steering device to VDD
 * 0.5 um length for its lower threshold, since the gate sees only VDD - CMP
-* no wider, because its gate current in power-down is about 3.5 nA/um2 at 85 C
+* CMP and ICN are lifted in power-down, so its gate draws little current there
 XMNS ICN SW CMP VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNT ts SWB ICN VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNTX ts PD VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -23,14 +23,16 @@ XMPT VSS SWB ICP VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.
 * The NC-gated device sets the low level at slow and the PG-gated one at fast, where the trip is higher.
 * All three are long and narrow, so that each passes under 1 % of Iref within 0.1 V of the trip.
 * The NMOS clamps are cut during the hold, where they would fight the hold clamp.
+* In power-down HOLD is low, and the PG-gated clamp lifts CMP toward VDD.
 XMNCL cl NC CMP VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMNCM cl PG CMP VSS sg13_lv_nmos w=0.15u l=6u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMPCX cl HOLD VDD VDD sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPCL VSS PC CMP VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * hold clamp
-* small gate area, because it is on through the power-down; at 0.5 um it leaks under 4 nA at 85 C
-XMNH CMP HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Minimum length, because it is off in power-down, with CMP lifted, and while the slicer runs.
+* At 85 C a 0.13 um NMOS leaks 1.9 nA/um, a 0.5 um one 13 nA/um.
+XMNH CMP HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * NMOS follower, half-unit sink
 XMNF VDD CMP f1 VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -86,29 +86,38 @@ XMNPA A2R RUNB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd
 * trip, REL = NOR(VT, PD)
 * a strong PMOS stack against a weak long NMOS trips high, so VT needs a short swing
 XMPR1 r1 VT VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPR2 REL PD r1 VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNR1 REL VT VSS VSS sg13_lv_nmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* 0.3 um on the PD device, because the stack is off with VDD across it in power-down and a 0.13 um PMOS
+* leaks 4 nA/um there at 85 C, against 0.5 nA/um at 0.3 um
+XMPR2 REL PD r1 VDD sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 0.5 um rather than 2 um, since its gate sits at VDD over REL held low through the power-down
+* (about 8 nA/um2 at a 0.15 um width and 85 C); its later trip costs under 1 ns of wake-up at slow
+XMNR1 REL VT VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * minimum, it only holds REL low in power-down
 XMNR2 REL PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * latch the trip until the next power-down
-* 0.2 um, because a 0.13 um NMOS leaks 40 nA/um at 85 C with VT at VDD in power-down
-XMNK VT REL VSS VSS sg13_lv_nmos w=0.3u l=0.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Minimum length, because it is off with VT at VDD in power-down. The kit's short NMOS has the higher
+* threshold, so it leaks 1.9 nA/um at 85 C against 5.4 nA/um at 0.2 um and 13 nA/um at 0.5 um.
+XMNK VT REL VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * replica enable, RUN = NOR(REL, PD), and its inverse
 * RUN is low in power-down, so its cut-offs are the replica's power-down cut-offs too.
 * minimum logic, the cut-off gates are its only load
 XMPE1 e1 REL VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPE2 RUN PD e1 VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 0.3 um, off with VDD across it in power-down
+XMPE2 RUN PD e1 VDD sg13_lv_pmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMNE1 RUN REL VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMNE2 RUN PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMPEB RUNB RUN VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMNEB RUNB RUN VSS VSS sg13_lv_nmos w=0.3u l=0.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* minimum length, off with RUNB at VDD in power-down
+XMNEB RUNB RUN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* HOLD
-* NMOS at 0.2 um against its leakage with HOLD high in power-down
-XMPH HOLD REL VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMNH HOLD REL VSS VSS sg13_lv_nmos w=0.3u l=0.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* HOLD = RUN, high from the release to the trip
+* HOLD is low in power-down, so that the core's NMOS clamps lift CMP and ICN toward VDD. The switch and the
+* PG-gated clamp then see little gate voltage, and the hold clamp none.
+* PMOS at 0.3 um, off with VDD across it in power-down; NMOS at minimum length, its gate is at VDD there
+XMPH HOLD RUNB VDD VDD sg13_lv_pmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMNH HOLD RUNB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * wire loads
 C1 SW VSS 5f

@@ -57,22 +57,22 @@ Every figure is from the schematic with the kit's corner models and junction are
 | step -2 to +2 uA, input edge to OUT at VDD/2 | 300 ns | 267 ns | fast |
 | step +2 to -2 uA | 300 ns | 251 ns | fast |
 | active supply current, including IREF | 12 uA | 10.2 uA | tt, OUT low |
-| power-down supply current, reference off | 50 nA | 46 nA | fast |
-| highest OUT after release at 0.8 uA | 10 % of VDD | 0.002 % | fast |
+| power-down supply current, reference off | 50 nA | 19.3 nA | fast |
+| highest OUT after release at 0.8 uA | 10 % of VDD | 0.010 % | fast |
 | release to OUT rising at 1.2 uA | 2 us | 1.40 us | slow |
 | OUT rising edges after release at 1.2 uA | 1 | 1 | every corner |
 | model step error against the transistors | 20 % | not built | pending |
 
-The stretch rows are missed: the step takes 267 ns against 150 ns, and the mismatch error is 7.0 % and 8.2 % against 6 %.
+The power-down and OUT-peak rows here and below come from later `signoff sim` runs on the reworked power-down state, which the note on power-down leakage names. The stretch rows are missed: the step takes 267 ns against 150 ns, and the mismatch error is 7.0 % and 8.2 % against 6 %.
 
 The project's own configuration, signoff/lishyst_review.toml, holds the cases from the design reviews at the three corners and at the skewed process corners sf and fs (1.2 V, 27 C). It also runs the mismatch rows at slow and fast, because the locked mismatch rows draw their samples at tt only.
 
 | review row | limit | figure | where |
 |---|---|---|---|
 | CMP trip to the nearer window edge | at least 0.1 V | 0.101 V | tt, 4 uA |
-| power-down current with +2 uA at IN | 50 nA | 43 nA | fast |
+| power-down current with +2 uA at IN | 50 nA | 18.1 nA | fast |
 | lowest IN voltage in power-down at -2 uA | above -0.3 V | -0.218 V | slow |
-| highest OUT after a 100 ns power-down | 10 % of VDD | 0.002 % | fast |
+| highest OUT after a 100 ns power-down | 10 % of VDD | 0.010 % | fs |
 | release to OUT rising at 2 uA | 2 us | 1.19 us | slow |
 | Ith+ and Ith- error, mean + 3 sigma of 30 samples | within 12 % | 7.5 % and 9.0 % | fast and slow |
 | worst figure of the locked rows at sf and fs | as locked | steps 250 ns, wake 1.26 us, mismatch 8.2 % | sf, fs |
