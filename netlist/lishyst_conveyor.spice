@@ -36,7 +36,8 @@ XMNNP nx nx IN VSS sg13_lv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 * positive path, NMOS copy of MNd folded into a PMOS diode
 XMNc1 a1 IN VSS VSS sg13_lv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * cascode from VB, a copy of Mcn, holds the copy's drain near X
-XMNc1C a1c VB a1 VSS sg13_lv_nmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* Twice Mcn's width centres the two thresholds at slow, where Ith- has the larger spread.
+XMNc1C a1c VB a1 VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMNc1X a1x PDB a1c VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPf1C a1x PC f1s VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMPf1 f1s a1x VDD VDD sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -34,7 +34,7 @@ XMPCL VSS PC CMP VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * At 85 C a 0.13 um NMOS leaks 1.9 nA/um, a 0.5 um one 13 nA/um.
 XMNH CMP HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* NMOS follower, half-unit sink
+* NMOS follower, sink at half the unit's W/L
 XMNF VDD CMP f1 VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNFB f1 NG sf VSS sg13_lv_nmos w=1.5u l=10u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMNFX sf PDB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
