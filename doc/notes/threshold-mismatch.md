@@ -25,11 +25,11 @@ The conveyor carries more than the plan assumed. With Iq = Iref the translinear 
 
 Every figure of the attempts is from the schematic, with 30 samples at the corner named (`signoff sim signoff/lishyst.toml thresholds --corner tt,slow,fast -j 4`) and the step and wake benches at slow and fast (`signoff sim signoff/lishyst.toml step wake_rise --corner slow,fast`).
 
-| figure, mean plus or minus 3 sigma | before | attempt 3 |
+| worst of mean plus or minus 3 sigma | before | attempt 3 |
 |---|---|---|
-| Ith+ at tt, slow, fast, % | 7.8, 8.1, 8.4 | 5.8, 5.8, 8.3 |
-| Ith- at tt, slow, fast, % | 10.9, 12.0, -8.2 | 7.5, 10.1, -8.4 |
+| Ith+ at tt, slow, fast, % | 7.8, 8.1, 7.9 | 8.0, 8.1, 8.3 |
+| Ith- at tt, slow, fast, % | 10.8, 11.9, -7.6 | 9.2, 10.1, -8.4 |
 | step at fast, rise/fall, ns | 269/254 | 274/258 |
 | wake_rise at slow, us | 1.40 | 1.59 |
 
-The figures before attempt 3 are from `signoff sim signoff/lishyst.toml thresholds --corner tt,slow,fast -j 4` on the merged power-down netlists, where slow read 11.9 % (the 12.00 % above came from the netlists before the power-down work). The largest share is still the conveyor's NMOS fold, which cannot grow without slowing the step. The 6 % stretch rows stay missed.
+The "before" column is the circuit with the power-down changes and the first-cut bank (`signoff sim signoff/lishyst.toml thresholds --corner tt,slow,fast -j 4`, schematic), which reads 11.9 % at slow. The largest share of sigma is still the conveyor's NMOS fold, which cannot grow without slowing the step, and Ith- at slow keeps a margin of 1.9 % of Iref. The 6 % stretch rows stay missed.
