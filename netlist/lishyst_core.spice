@@ -14,9 +14,9 @@ XMNT ts SWB ICN VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNTX ts PD VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * PMOS switch into CMP and steering device to VSS
-* Its gate sees only CMP. At 4/0.5 it still keeps the PMOS copy flat down to the lower clamp's edge, and
-* half the first width takes 2 um2 of gate off SW, which speeds both edges.
-XMPS ICP SW CMP VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* ICP rises as far as the switch needs, so even 3/0.5 keeps the PMOS copy flat at every corner.
+* At 3/8 of the first width it takes 2.5 um2 of gate off SW, which speeds both edges.
+XMPS ICP SW CMP VDD sg13_lv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMPT VSS SWB ICP VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * CMP clamps
