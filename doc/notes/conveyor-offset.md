@@ -7,3 +7,5 @@ The first conveyor had an output offset of 80 nA at zero input (tt, schematic, b
 - The NMOS fold diode got a source cut-off matched to the one in its output copy. A 0.5 mV drop there had cost 0.7 % of gain.
 
 The replica that sets VB runs at 0.4 Iref to give Iq = Iref. Mcn's drain sits 0.2 V above the replica's, and its current rose 27 % with it. At the end of this work the thresholds bench reads +0.96 % and +1.82 % at tt and 1 uA (schematic, `make test`).
+
+The cascode MNc1C later went from 12 to 8 um. At slow the conveyor still sourced 11 nA into CMP at zero input, so Ith- read 1.8 % and Ith+ 0.4 %, and Ith- had the larger spread under mismatch. The narrower cascode lowers the positive path's gain at a threshold and centres the two (see the note on the threshold spread at slow).
