@@ -2,7 +2,7 @@
 
 lishyst is the data slicer of a duty-cycled wake-up radio, built as a hard macro on IHP SG13G2 with sg13_lv MOS devices only. It compares a bidirectional input current with two thresholds, +Iref and -Iref, that only the reference current sets. It resolves within 300 ns, draws under 12 uA from 1.2 V, powers down between listen windows and wakes with its output low. The technique follows Chong and Smith, "A CMOS current comparator with well-controlled hysteresis" (sections "Basic principle" and "Silicon implementation"): copies of Iref are steered into a high-impedance comparison node through a switch pair that the output drives, so the loop regenerates with Ith+ = |Ith-| = Iref.
 
-All circuits are first-cut transistor netlists. Nothing is drawn yet, so every figure below comes from the schematic.
+Every block is a transistor netlist. Nothing is drawn yet, so every figure below comes from the schematic.
 
 ## Block diagram
 
@@ -19,19 +19,19 @@ All circuits are first-cut transistor netlists. Nothing is drawn yet, so every f
  PD ------->+------------------------------------------------------------------------------+  (PD goes to every block)
 ```
 
-A current pushed into IN enters the conveyor's X node, one NMOS gate-source voltage above VSS. The conveyor folds each of its two paths once and delivers +Iin into CMP. In the low state SW is high, so the core's NMOS copy of Iref sinks from CMP while its PMOS copy is steered to VSS. When the input exceeds +Iref, CMP rises, the two-follower buffer moves BUF, inv1 pulls SW low and the PMOS copy is switched into CMP. The loop holds until the input falls below -Iref. OUT is high above +Iref and low below -Iref.
+A current pushed into IN enters the conveyor's X node, one NMOS gate-source voltage above VSS. The conveyor folds each of its two paths once and delivers +Iin into CMP. In the low state SW is high, so the bank's NMOS copy of Iref (ICN) sinks from CMP through the core's switch while its PMOS copy (ICP) is steered to VSS. When the input exceeds +Iref, CMP rises, the two-follower buffer moves BUF, inv1 pulls SW low and the PMOS copy is switched into CMP. The loop holds until the input falls below -Iref. OUT is high above +Iref and low below -Iref.
 
 ## Blocks
 
 | block | file | ports | function |
 |---|---|---|---|
-| lishyst_bank | netlist/lishyst_bank.spice | VDD VSS IREF PD NG NC PG PC | Takes IREF in a low-voltage cascode diode. NC is stacked on the diode, so no bias depends on a copy of itself. PD parks NG and NC at VSS and PG and PC at VDD. |
+| lishyst_bank | netlist/lishyst_bank.spice | VDD VSS IREF PD NG NC PG PC ICN ICP | Takes IREF in a low-voltage cascode diode. NC is stacked on the diode, so no bias depends on a copy of itself. Holds the cascoded NMOS and PMOS copies of Iref that set the thresholds (drains ICN and ICP), beside the diodes that they copy. PD parks NG and NC at VSS and PG and PC at VDD. |
 | lishyst_conveyor | netlist/lishyst_conveyor.spice | VDD VSS PD IN CMP NG NC PG PC | Class-AB first-generation conveyor at Iq = Iref. Each path is copied once and folded once into cascoded outputs. |
-| lishyst_core | netlist/lishyst_core.spice | VDD VSS PD CMP BUF SW SWB HOLD NG NC PG PC | Cascoded NMOS and PMOS copies of Iref through the switch pair or the steering devices, CMP clamps, NMOS-then-PMOS follower buffer and hold clamp. |
+| lishyst_core | netlist/lishyst_core.spice | VDD VSS PD CMP BUF SW SWB HOLD ICN ICP NG NC PG PC | Switch pair and steering devices for ICN and ICP, CMP clamps referenced to a replica of the trip, NMOS-then-PMOS follower buffer and hold clamp. |
 | lishyst_output | netlist/lishyst_output.spice | VDD VSS PD BUF SW SWB HOLD OUT PG PC | inv1 gated by the released hold, two inv2 (SWB and OUT), and the wake timer. |
 | lishyst | netlist/lishyst.spice | VDD VSS IN IREF PD OUT | Top level, instances of the four blocks only. |
 
-The conveyor has no TIMER port and the output block takes PG and PC in its place. The wake timer runs from a replica of the negative path, because a copy of the real path slows down as a positive input grows (doc/notes/ports.md and doc/notes/wake-timer.md).
+The conveyor has no TIMER port and the output block takes PG and PC in its place. The wake timer runs from a replica of the negative path, because a copy of the real path slows down as a positive input grows (doc/notes/ports.md and doc/notes/wake-timer.md). The threshold copies sit in the bank, so each can be drawn in one common-centroid array with its diode.
 
 ## Pins
 

@@ -15,16 +15,16 @@ At fast the step still took 269/254 ns before extraction, and 290 ns at sf, 1.32
 
 The clamps now hang from a replica of the trip. TRIP is the output of the two followers and inv1, copied at an eighth and a sixteenth of their currents, with TRIP fed back to the replica follower's input, so the loop settles where the replica of inv1 switches. Two wide diodes take their gate voltages from TRIP. UPPER sits one PMOS gate-source drop below it and LOWER one NMOS drop above it, each biased by a long stack at a few nA. The clamp devices are single fingers of those diodes, so at the trip each passes only the diode's finger current (tens of pA) and stays out of the comparison, while a few uA of overdrive is held 0.3 to 0.45 V from the trip. LOWER is boosted during the hold, because its nA bias alone would take tens of microseconds to charge it after every power-down. The PMOS switch went from 8/0.5 to 3/0.5, which takes 5 um2 of gate off SW.
 
-Figures on the schematic:
+Two attempts were recorded, both on the schematic. The first had the PMOS switch at 4/0.5. The second, kept, has it at 3/0.5, because the first stopped on a timestep too small in the wake-up run at sf, 1.32 V, -20 C.
 
 | run | rise, ns | fall, ns |
 |---|---|---|
-| before, at fast (`signoff sim signoff/lishyst.toml step --corner tt,slow,fast`) | 274 | 258 |
-| after, at fast (same command) | 239 | 230 |
-| after, at tt and slow (same command) | 214 and 211 | 194 and 174 |
-| after, slowest crossing (ss, 1.08 V, 85 C, `make crossings`) | 263 | 224 |
-| after, slowest fall (sf, 1.08 V, 85 C, `make crossings`) | 247 | 231 |
+| before, tt and fast (`signoff sim signoff/lishyst.toml step --corner tt,slow,fast`) | 246 and 274 | 233 and 258 |
+| attempt 1, tt and fast (same command) | 214 and 239 | 194 and 230 |
+| attempt 1, slowest crossings (`make crossings`) | 264 (ss, 1.08 V, 85 C) | 235 (sf, 1.08 V, 85 C) |
+| attempt 2, tt, slow and fast (CI run, `make test`) | 213, 210 and 238 | 190, 172 and 225 |
+| attempt 2, slowest crossings (`make crossings`, recorded in doc/runs/crossings.txt) | 263 (ss, 1.08 V, 85 C) | 231 (sf, 1.08 V, 85 C) |
 
-The project's aim of 250 ns is met at tt, slow, fast, sf and fs and at 13 of the 15 crossings. It is missed by the rising step at ss, 1.08 V, 85 C (263 ns) and fs, 1.08 V, 85 C (253 ns), where the slow NMOS at low supply and high temperature leaves the conveyor's X branch the least current. The 300 ns limit holds everywhere with 37 ns to spare, and the review configuration keeps both crossings as rows.
+The project's aim of 250 ns is met at tt, slow, fast, sf and fs and at 13 of the 15 crossings. It is missed by the rising step at ss, 1.08 V, 85 C (263 ns) and fs, 1.08 V, 85 C (253 ns). Both are hot crossings at low supply with a slow NMOS, and their cause was not traced further. The 300 ns limit holds everywhere with 37 ns to spare, and the review configuration keeps both crossings as rows.
 
 The replica costs 0.85 uA at tt, so the supply bench reads 11.0 uA against 12 uA. The trip margin is now at least 0.115 V at every crossing (see the note on the CMP trip). The narrow nA-biased nodes made the transient harder for ngspice: with the hold clamp at 0.3/0.13 the slow wake-up run stopped on a timestep too small at the release, and with the PMOS switch at 4/0.5 the wake-up run at sf, 1.32 V, -20 C did the same. The hold clamp stays at 0.3/0.5, and the 3/0.5 switch converges at every corner and crossing.
