@@ -5,7 +5,6 @@
 * inv1, gated by the released hold
 * the strong long PMOS and weak long NMOS put the trip near 0.65 VDD, so CMP trips inside its window at every corner
 * the 0.15/4 NMOS also limits the current drawn while BUF rests near 0.5 V in the low state
-* lishyst_core's trip replica copies XMP1A and XMN1A at a sixteenth, so resize both together
 XMP1A SW BUF VDD VDD sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMP1B SW REL VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMN1A SW BUF m1 VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -114,7 +113,8 @@ XMPEB RUNB RUN VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u 
 XMNEB RUNB RUN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * HOLD = RUN, high from the release to the trip
-* HOLD is low in power-down, so the hold clamp's gate carries no tunnelling current there.
+* HOLD is low in power-down, so that the core's NMOS clamps lift CMP and ICN toward VDD. The switch and the
+* PG-gated clamp then see little gate voltage, and the hold clamp none.
 * PMOS at 0.3 um, off with VDD across it in power-down; NMOS at minimum length, its gate is at VDD there
 XMPH HOLD RUNB VDD VDD sg13_lv_pmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMNH HOLD RUNB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -66,7 +66,21 @@ Every figure is from the schematic with the kit's corner models and junction are
 
 The mismatch rows per corner read 8.0, 8.1 and 8.7 % for Ith+ and 9.0, 10.0 and -9.0 % for Ith- at tt, slow and fast. The step reads 213/190 ns at tt and 210/172 ns at slow (rise/fall). The stretch rows are missed: the step takes 238 ns against 150 ns, and the mismatch error is 8.7 % and 10.0 % against 6 %. Both stand in signoff/pending.
 
-REVIEW_SECTION
+The project's own configuration, signoff/lishyst_review.toml, holds the cases from the design reviews at the three corners, at the skewed process corners sf and fs (1.2 V, 27 C), and at six crossings where a margin was thinnest (fs at 1.08 V and -20 C, fs at 1.08 V and 85 C, fs at 1.32 V and 85 C, sf at 1.32 V and 85 C, ss at 1.08 V and 85 C, and ff at 1.32 V and 85 C with the passives at wcs). A row without a corner list holds at all eleven.
+
+| review row | limit | figure | where |
+|---|---|---|---|
+| CMP trip to the nearer window edge | at least 0.1 V | 0.121 V | fs, 1.08 V, 85 C |
+| the same at Iref = 4 uA | at least 0.1 V | 0.148 V | tt |
+| power-down current with +2 uA at IN | 50 nA | 25.2 nA | fast |
+| lowest IN voltage in power-down at -2 uA | above -0.3 V | -0.218 V | slow |
+| highest OUT after a 100 ns power-down | 10 % of VDD | 0.012 % | fast |
+| release to OUT rising at 2 uA | 2 us | 1.34 us | slow |
+| Ith+ and Ith- error, mean +/- 3 sigma of 30 samples | within 12 % | 8.1 % and 9.2 % | sf and fs |
+| step at sf and fs, rise and fall | 300 ns | 214 and 195 ns | fs and sf |
+| step at the six crossings, rise and fall | 300 ns | 263 and 226 ns | ss at 1.08 V and 85 C, sf at 1.32 V and 85 C |
+| power-down current at the hot crossings | 50 nA | 26.4 nA | ff at 1.32 V and 85 C, passives wcs |
+| wake-up at sf and fs | 2 us, OUT low at 0.8 uA | 1.36 us, 0.009 % | fs, sf |
 
 The crossings of the specification's ranges were run once outside CI (`make crossings`, recorded in doc/runs/crossings.txt, schematic, without mismatch). Every row held at every crossing.
 
