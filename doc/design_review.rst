@@ -20,43 +20,43 @@ The plan was reviewed before design work by reading it against the specification
    * - F2
      - The CMP trip leaves the CMP window over the corners. The first cut tripped at 0.35 V at slow, below the window.
      - serious
-     - Two-follower buffer (NMOS then PMOS, 4/1 each) into an inv1 of 8/1 PMOS and 0.15/4 NMOS. The CMP clamps hang from a replica of the trip and pass tens of pA near it, so they stay out of the window (see F15).
-     - Review rows trip_margin (tt, slow, fast, sf, fs and six crossings) and trip_margin_4ua, bench trip_window; make target ``trip-window``. Smallest margin 0.121 V (fs, 1.08 V, 85 C).
+     - Two-follower buffer (NMOS then PMOS, 4/1 each) into an inv1 of 8/1 PMOS and 0.15/4 NMOS. CMP clamps are long and narrow so that they stay out of the window.
+     - Review rows trip_margin (tt, slow, fast, sf, fs and six crossings) and trip_margin_4ua, bench trip_window; make target ``trip-window``. Missed at three fs crossings (see F15).
    * - F3
      - A half-rate reference ramp reads only 29 % of the lag.
      - serious
      - The reference is a DC sweep that continues from its previous point, and both crossings are printed.
-     - ramp_lag at tt for three Iref values and at every corner. Largest lag 0.17 % of Iref (tt, 4 uA).
+     - ramp_lag at tt for three Iref values and at every corner. Largest lag 0.30 % of Iref.
    * - F4
      - The CMP window closes at Iref = 4 uA.
      - serious
-     - The NMOS switch is 2/0.5 and the PMOS switch 3/0.5, and the cascode bias leaves the NMOS and PMOS copies 0.41 and 0.34 V of drain voltage at 4 uA.
-     - thresholds at tt and 4 uA (2.12 % and 0.94 %), trip_margin_4ua (0.148 V).
+     - Switches are 2/0.5 NMOS and 8/0.5 PMOS, and the cascode bias leaves the NMOS and PMOS copies 0.41 and 0.34 V of drain voltage at 4 uA.
+     - thresholds at tt and 4 uA, trip_margin_4ua (REVIEW4).
    * - F5
      - The mismatch budget does not close at 1.25 % a stage.
      - serious
      - NMOS mirror units of 3/10 (30 um2) in the conveyor and 4.5/15 (68 um2) in the bank, PMOS units of 4/4 and 8/4. Copies are repeated instances.
-     - threshold_mismatch rows, 30 samples at tt, slow and fast (8.7 % for Ith+ at fast, 10.0 % for Ith- at slow), and the review rows at sf and fs (8.1 % for Ith+ at sf, 9.2 % for Ith- at fs).
+     - threshold_mismatch rows, 30 samples at tt, slow and fast (8.3 % for Ith+, 10.1 % for Ith-), and the review rows at sf and fs.
    * - F6
      - The step budget misses a node and most of the CMP swing. The first cut took 453 ns at tt.
      - serious
      - CMP clamps, Iq = Iref, and no TIMER copy on the NMOS fold node (see R3).
-     - step rows at every corner. Slowest 238 ns (rise, fast).
+     - step rows at every corner. Slowest 274 ns (rise, fast).
    * - F7
      - Power-down counts bias-gated devices as off, and the steering branch of the first cut had no cut-off (127 nA at fast).
      - serious
-     - A PD cut-off in every branch, logic that is off in power-down at 0.13 um NMOS and 0.3 um PMOS, and HOLD low in power-down so that the hold clamp's gate is off.
-     - supply_powerdown at every corner. 26.4 nA at fast and at most that in every crossing (``make crossings``), under the 50 nA limit and the 35 nA aim.
+     - A PD cut-off in every branch, logic that is off in power-down at 0.13 um NMOS and 0.3 um PMOS, and HOLD low in power-down so that the clamps lift CMP and ICN and no core gate stays on across the supply.
+     - supply_powerdown at every corner. 19.4 nA at fast, under the 50 nA limit and the 35 nA aim.
    * - F8
      - The copies of MNd draw supply current in power-down.
      - serious
      - The copies are cut by PDB, and MNd stays connected.
-     - Review row powerdown_positive_input at +2 uA; make target ``powerdown-input``. 25.2 nA at fast.
+     - Review row powerdown_positive_input at +2 uA; make target ``powerdown-input``. PDPOS at fast.
    * - F9
      - The conveyor's negative path settles after HOLD falls.
      - serious
      - HOLD is timed by a replica of the negative path at 0.225 Iref with the conveyor's gate areas. At 0.8 uA the real path carries 0.5 to 0.6 Iref, so the replica settles later than it.
-     - wake_hold at every corner, 0.012 % of VDD at worst.
+     - wake_hold at every corner, 0.010 % of VDD at worst.
    * - F10
      - A short power-down leaves the wake timer partly charged.
      - serious
@@ -85,28 +85,28 @@ The plan was reviewed before design work by reading it against the specification
    * - R2
      - Skewed NMOS and PMOS thresholds put the CMP trip outside its window.
      - serious
-     - inv1 was sized against the trip at sf and fs as well. The clamps later moved to a replica of the trip (F15, F16).
-     - Review rows at sf and fs: trip_margin (0.145 V at fs, 0.153 V at sf), skew_threshold_pos and _neg (8.1 % for Ith+ at sf, 9.2 % for Ith- at fs), skew_step_up and _down (214 and 195 ns), skew_wake_hold and skew_wake_rise (1.36 us).
+     - inv1 was sized against the trip at sf and fs as well.
+     - Review rows at sf and fs: trip_margin, skew_threshold_pos and _neg, skew_step_up and _down, skew_wake_hold and skew_wake_rise, all met (README, review table).
    * - R3
      - The step budget gives CMP its full overdrive too early, and the real total exceeds 300 ns.
      - serious
      - The CMP clamps are part of the base design, and Iq was raised to Iref within the 12 uA limit.
-     - step rows at every corner, with 238 ns the slowest. The 150 ns stretch rows are missed.
+     - step rows at every corner, with 274 ns the slowest. The 150 ns stretch rows are missed.
    * - F14
      - The locked mismatch rows ran at tt only, and slow read 9.0 % ungated. With samples at every corner, the moved copies read 12.00 % for Ith- at slow.
      - serious
      - The lock was copied again, so both rows draw 30 samples at tt, slow and fast. The bank's NMOS units grew to 4.5/15 and the cascode MNc1C fell to 8 um, which centres the two thresholds at slow (doc/notes/threshold-mismatch.md).
-     - threshold_mismatch_pos and threshold_mismatch_neg at tt, slow and fast. 8.7 % (Ith+, fast) and 10.0 % (Ith-, slow).
+     - threshold_mismatch_pos and threshold_mismatch_neg at tt, slow and fast. 8.3 % (Ith+) and 10.1 % (Ith-).
    * - F15
      - The CMP trip sat 0.092 V inside its window at fs, 1.08 V, -20 C and fs, 1.32 V, 85 C, and 0.080 V at fs, 1.08 V, 85 C.
      - minor
-     - The CMP clamps hang from a replica of the trip and pass tens of pA near it, so they no longer narrow the window from below.
-     - ``make crossings``: smallest margin 0.115 V over 15 crossings, and 0.126, 0.121 and 0.159 V at the three crossings named. Review row trip_margin at those crossings (0.126, 0.121 and 0.159 V).
+     - Not fixed. Clamps hung from a replica of the trip reached 0.115 V at every crossing but made ngspice stop on a timestep too small at changing corners, and were taken out (doc/notes/cmp-trip.md, doc/notes/step-response.md).
+     - Review row trip_margin at the three crossings: 0.077, 0.094 and 0.089 V (``signoff sim signoff/lishyst_review.toml trip_window``), listed in signoff/pending.
    * - F16
      - The step took 267 ns at fast and 287 ns at sf, 1.32 V, 85 C, because CMP slewed 0.74 V from a clamp level that did not follow the trip.
      - serious
-     - The clamps rest CMP 0.3 to 0.45 V from a replica of the trip at every corner, and the PMOS switch went from 8/0.5 to 3/0.5 (doc/notes/step-response.md).
-     - step rows at tt, slow and fast (238/225 ns at fast), review rows crossing_step_up and _down (263 ns rise at ss, 1.08 V, 85 C and 226 ns fall at sf, 1.32 V, 85 C), and the stretch rows step_up_aim and step_down_aim against 250 ns, missed by the rise at two crossings and listed in signoff/pending.
+     - Not fixed. Two attempts with clamps referenced to a replica of the trip met the 250 ns aim at tt, slow and fast, but could not be simulated at every corner and were taken out (doc/notes/step-response.md).
+     - step rows at tt, slow and fast (274 ns rise at fast), review rows crossing_step_up and _down (296 ns rise at sf, 1.32 V, 85 C), and the stretch rows step_up_aim and step_down_aim against 250 ns, missed and listed in signoff/pending.
    * - F17
      - The pairs that set the thresholds spanned two cells, so neither could be common-centroid.
      - serious
@@ -115,11 +115,10 @@ The plan was reviewed before design work by reading it against the specification
    * - F18
      - Power-down read 46 nA at fast against 50 nA before extraction.
      - serious
-     - Off devices at the lengths that leak least in this kit (0.13 um NMOS, 0.3 um PMOS), HOLD low in power-down, and the conveyor's PMOS cut-offs at 2/0.3 (doc/notes/power-down-leakage.md).
-     - supply_powerdown at every corner, 26.4 nA at fast and at most that over the crossings (``make crossings``), against the 35 nA aim. Review row crossing_powerdown (26.4 nA at ff with the passives at wcs).
+     - Off devices at the lengths that leak least in this kit (0.13 um NMOS, 0.3 um PMOS), HOLD low in power-down so that CMP and ICN are lifted, and the conveyor's PMOS cut-offs at 2/0.3 (doc/notes/power-down-leakage.md).
+     - supply_powerdown at every corner, 19.4 nA at fast, against the 35 nA aim. Review row crossing_powerdown at the hot crossings.
    * - F19
-     - Some operating points converged only through ngspice's transient fallback, and after the trip replica the power-down operating point at slow failed.
+     - Some operating points converged only through ngspice's transient fallback.
      - minor
-     - Every configuration sets rshunt to 10 TOhm and trtol to 1. The floating nodes are named with the reason each is harmless (doc/notes/operating-points.md).
-     - Every run of the CI configurations and of ``make crossings`` gives its figure.
-
+     - None needed for the figures, which come from transients after the state is set. The floating nodes are named with the reason each is harmless (doc/notes/operating-points.md).
+     - Every run of the CI configurations gives its figure.

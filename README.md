@@ -27,7 +27,7 @@ A current pushed into IN enters the conveyor's X node, one NMOS gate-source volt
 |---|---|---|---|
 | lishyst_bank | netlist/lishyst_bank.spice | VDD VSS IREF PD NG NC PG PC ICN ICP | Takes IREF in a low-voltage cascode diode. NC is stacked on the diode, so no bias depends on a copy of itself. Holds the cascoded NMOS and PMOS copies of Iref that set the thresholds (drains ICN and ICP), beside the diodes that they copy. PD parks NG and NC at VSS and PG and PC at VDD. |
 | lishyst_conveyor | netlist/lishyst_conveyor.spice | VDD VSS PD IN CMP NG NC PG PC | Class-AB first-generation conveyor at Iq = Iref. Each path is copied once and folded once into cascoded outputs. |
-| lishyst_core | netlist/lishyst_core.spice | VDD VSS PD CMP BUF SW SWB HOLD ICN ICP NG NC PG PC | Switch pair and steering devices for ICN and ICP, CMP clamps referenced to a replica of the trip, NMOS-then-PMOS follower buffer and hold clamp. |
+| lishyst_core | netlist/lishyst_core.spice | VDD VSS PD CMP BUF SW SWB HOLD ICN ICP NG NC PG PC | Switch pair and steering devices for ICN and ICP, CMP clamps, NMOS-then-PMOS follower buffer and hold clamp. |
 | lishyst_output | netlist/lishyst_output.spice | VDD VSS PD BUF SW SWB HOLD OUT PG PC | inv1 gated by the released hold, two inv2 (SWB and OUT), and the wake timer. |
 | lishyst | netlist/lishyst.spice | VDD VSS IN IREF PD OUT | Top level, instances of the four blocks only. |
 
@@ -51,20 +51,20 @@ Every figure is from the schematic with the kit's corner models and junction are
 |---|---|---|---|---|
 | bits of a 16-bit +/-2 uA pattern captured by the flop | 16 | 16 | tt, slow, fast | |
 | Ith+ error at Iref 0.5, 1, 4 uA | within 3 % | 2.12 % | tt, 4 uA | 0.88 % |
-| Ith- error at Iref 0.5, 1, 4 uA | within 3 % | 0.94 % | tt, 4 uA | 2.06 % |
-| Ith+ error, mean +/- 3 sigma of 30 mismatch samples | within 12 % | 8.74 % | fast | 3.26 % |
-| Ith- error, mean +/- 3 sigma of 30 mismatch samples | within 12 % | 9.98 % | slow | 2.02 % |
-| largest ramp lag | 0.5 % of Iref | 0.17 % | tt, 4 uA | 0.33 % |
-| step -2 to +2 uA, input edge to OUT at VDD/2 | 300 ns | 238 ns | fast | 62 ns |
-| step +2 to -2 uA | 300 ns | 225 ns | fast | 75 ns |
-| active supply current, including IREF | 12 uA | 11.0 uA | tt, OUT low | 1.0 uA |
-| power-down supply current, reference off | 50 nA | 26.4 nA | fast | 23.6 nA |
-| highest OUT after release at 0.8 uA | 10 % of VDD | 0.012 % | fast | |
+| Ith- error at Iref 0.5, 1, 4 uA | within 3 % | 1.06 % | tt, 1 uA | 1.94 % |
+| Ith+ error, mean +/- 3 sigma of 30 mismatch samples | within 12 % | 8.29 % | fast | 3.71 % |
+| Ith- error, mean +/- 3 sigma of 30 mismatch samples | within 12 % | 10.14 % | slow | 1.86 % |
+| largest ramp lag | 0.5 % of Iref | 0.30 % | tt, 0.5 uA | 0.20 % |
+| step -2 to +2 uA, input edge to OUT at VDD/2 | 300 ns | 274 ns | fast | 26 ns |
+| step +2 to -2 uA | 300 ns | 258 ns | fast | 42 ns |
+| active supply current, including IREF | 12 uA | 10.0 uA | tt, OUT low | 2.0 uA |
+| power-down supply current, reference off | 50 nA | 19.4 nA | fast | 30.6 nA |
+| highest OUT after release at 0.8 uA | 10 % of VDD | 0.010 % | fast | |
 | release to OUT rising at 1.2 uA | 2 us | 1.59 us | slow | 0.41 us |
 | OUT rising edges after release at 1.2 uA | 1 | 1 | every corner | |
 | model step error against the transistors | 20 % | not built | pending | |
 
-The mismatch rows per corner read 8.0, 8.1 and 8.7 % for Ith+ and 9.0, 10.0 and -9.0 % for Ith- at tt, slow and fast. The step reads 213/190 ns at tt and 210/172 ns at slow (rise/fall). The stretch rows are missed: the step takes 238 ns against 150 ns, and the mismatch error is 8.7 % and 10.0 % against 6 %. Both stand in signoff/pending.
+The step reads 246/233 ns at tt and 212/219 ns at slow (rise/fall). The stretch rows are missed: the step takes 274 ns against 150 ns, and the mismatch error is 8.3 % and 10.1 % against 6 %. Both stand in signoff/pending.
 
 The project's own configuration, signoff/lishyst_review.toml, holds the cases from the design reviews at the three corners, at the skewed process corners sf and fs (1.2 V, 27 C), and at six crossings where a margin was thinnest (fs at 1.08 V and -20 C, fs at 1.08 V and 85 C, fs at 1.32 V and 85 C, sf at 1.32 V and 85 C, ss at 1.08 V and 85 C, and ff at 1.32 V and 85 C with the passives at wcs). A row without a corner list holds at all eleven.
 
@@ -102,7 +102,7 @@ The crossings of the specification's ranges were run once outside CI (`make cros
 | fs, 1.32 V, -20 C | 1.14, 0.74 | 188, 164 | 0.127 | 0.7 | 1.35 |
 | fs, 1.32 V, 85 C | 2.30, -1.04 | 241, 218 | 0.159 | 9.6 | 1.24 |
 
-Two of the project's own aims for margin before extraction are recorded here. The step is within 250 ns at tt, slow, fast, sf, fs and 13 crossings, and takes 263 ns at ss, 1.08 V, 85 C and 253 ns at fs, 1.08 V, 85 C. Power-down is within 35 nA at every corner and crossing, with 26.4 nA the highest.
+Two of the project's own aims for margin before extraction are recorded here. Power-down is within 35 nA at every corner and crossing. The step misses 250 ns at fast and at the hot crossings, with 296 ns at sf, 1.32 V, 85 C the slowest. Clamps referenced to a replica of the trip met it at tt, slow and fast and lifted the trip margin at the skewed crossings, but ngspice could not simulate them at every corner, so they were taken out (doc/notes/step-response.md). The step aim and the trip margin at three fs crossings stand in signoff/pending.
 
 doc/design_review.rst lists every review finding with the run that covers it. doc/notes/ keeps each design failure met so far with its cause and fix, and doc/runs/ keeps the recorded review runs.
 

@@ -8,4 +8,4 @@ The review configuration holds this as trip_margin at five corners and trip_marg
 
 ## Skewed crossings
 
-The first crossings run (`make crossings` on the first cut, schematic) put the trip less than 0.1 V inside its window at three skewed crossings: 0.080 V at fs, 1.08 V, 85 C, 0.092 V at fs, 1.08 V, -20 C and 0.092 V at fs, 1.32 V, 85 C. At each the trip sat near the lower edge, which the NMOS copy and the NC-gated clamp set. The clamps now hang from a replica of the trip and pass only tens of pA within 0.1 V of it (see the note on the step response), so they no longer narrow the window from below. The smallest margin over the 15 crossings is now 0.115 V (ff, 1.08 V, 85 C), and 0.121 V, 0.126 V and 0.159 V at the three crossings above (`make crossings`, recorded in doc/runs/crossings.txt, schematic). The review configuration holds trip_margin at those three crossings as well.
+The crossings run puts the trip less than 0.1 V inside its window at three skewed crossings: 0.077 V at fs, 1.08 V, 85 C, 0.094 V at fs, 1.08 V, -20 C and 0.089 V at fs, 1.32 V, 85 C (`signoff sim signoff/lishyst_review.toml trip_window --corner fs_108_85,fs_108_m20,fs_132_85`, schematic). At each the trip sits near the lower edge, which the NMOS copy and the NC-gated clamp set. Clamps hung from a replica of the trip lifted the smallest margin over the crossings to 0.115 V, but were taken out (see the note on the step response). The review configuration holds trip_margin at those three crossings, and signoff/pending lists the row as missed there.

@@ -1,8 +1,6 @@
 # Operating points and floating nodes
 
-Several benches reached their first operating point only through ngspice's transient fallback. In the first crossings run this happened in the powerdown bench at fs_132_m20 and ss_132_m20, wake_hold at ss_132_m20 and wake_rise at fs_108_m20 and ss_132_m20, where the log reads "source stepping failed" and then "Transient op finished successfully" (`make crossings` on the first cut, schematic). Once the CMP clamps hung from the trip replica, whose bias nodes carry a few nA, the power-down operating point at slow failed outright, in the powerdown bench and in powerdown_input (`signoff sim signoff/lishyst.toml powerdown --corner slow`).
-
-Every configuration therefore sets ngspice's rshunt to 10 TOhm, which puts that resistance from every node to ground. It gives each floating node a DC path, and all of them together carry well under 0.1 nA, against the 50 nA power-down limit. With it every operating point of the crossings run and of the review configuration converges.
+Several benches reach their first operating point only through ngspice's transient fallback. In the first crossings run this happened in the powerdown bench at fs_132_m20 and ss_132_m20, wake_hold at ss_132_m20 and wake_rise at fs_108_m20 and ss_132_m20, where the log reads "source stepping failed" and then "Transient op finished successfully" (`make crossings` on the first cut, schematic).
 
 Two things make the DC problem hard. The slicer at zero input is bistable, because the loop through the switch pair holds either decision. And a few nodes sit between two devices that are both off, so in DC nothing defines their voltage but leakage. Every bench sets the state it measures with a transient before it reads a figure, and no figure is taken from an operating point, so the fallback changes no figure.
 
@@ -14,4 +12,4 @@ The nodes below were found from the node voltages at the end of a transient at t
 | lishyst_output | cx, dt, ct, tx | the replica's parked devices and their RUN or RUNB cut-offs | No gate connects to them. The replica stops after the release, and each node is pulled to its rail or to the next replica node when RUN rises at the next release. |
 | lishyst_output | e1 | the two series PMOS of the RUN gate | It is the inner node of a NOR stack with both inputs high, as in any static gate. |
 
-In power-down the nodes between each PD cut-off and the mirror device that it cuts also float (the sources and cascode nodes s0 to s3, n0 to n3, t1 to t3, p1 and p2 in the bank, and q1, tq, VB, Y, dd, a1, a1c, a1x, a2, f2s, s2f, o2s and s2 in the conveyor, ts, f1, sf and tf in the core and the trip replica's f1r, sfr, bufr, tfr, tir, u2 to u7 and l0 to l2, m1, rs, rc and r1 in the output block). The mirror gates are parked at their rails, so none of these nodes can turn a device on, and the powerdown bench measures the current with them in whatever state the transient leaves. At the release each is pulled to its bias point within the wake-up hold, which wake_hold and wake_rise show at every corner.
+In power-down the nodes between each PD cut-off and the mirror device that it cuts also float (the sources and cascode nodes s0 to s3, n0 to n3, t1 to t3, p1 and p2 in the bank, and q1, tq, VB, Y, dd, a1, a1c, a1x, a2, f2s, s2f, o2s and s2 in the conveyor, ts, f1, sf and tf in the core, m1, rs, rc and r1 in the output block). The mirror gates are parked at their rails, so none of these nodes can turn a device on, and the powerdown bench measures the current with them in whatever state the transient leaves. At the release each is pulled to its bias point within the wake-up hold, which wake_hold and wake_rise show at every corner.

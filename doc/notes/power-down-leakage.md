@@ -1,8 +1,8 @@
 # Power-down leakage at the fast corner
 
-In power-down every bias branch is cut by a PD device, the bias rails are parked (NG and NC at VSS, PG and PC at VDD), and REL holds SW high and OUT low. HOLD is low in power-down and rises at the release, one inverter after RUN. The trip replica in the core parks TRIP, UPPER and LOWER at VSS, and the upper clamp then holds CMP near one PMOS threshold above VSS.
+In power-down every bias branch is cut by a PD device, the bias rails are parked (NG and NC at VSS, PG and PC at VDD), and REL holds SW high and OUT low. HOLD is low in power-down and rises at the release, one inverter after RUN. With HOLD low, XMPCX lifts the clamp node to VDD, and the PG-gated clamp (on, because PG is parked at VDD) pulls CMP up to about 1.2 V at fast. The switch XMNS then carries ICN up with it. No NMOS gate in the core then sits at VDD over a channel at VSS, and the hold clamp is off. REL, not HOLD, keeps OUT low, so the output state in power-down does not change.
 
-The powerdown bench reads 26.4 nA at fast and at most that in every crossing, against the 50 nA limit and the 35 nA aim (`make crossings`, recorded in doc/runs/crossings.txt, schematic). The work below first brought it to 19.3 nA by lifting CMP in power-down. The CMP clamps that now hang from the trip replica (see the note on the step response) gave up that lift, as described at the end.
+What is left is spread over the wake timer's reset and parking logic, the inverters that hold SW and OUT, and a few conveyor devices. The powerdown bench reads 19.3 nA at fast and in every crossing at most that, against the 50 nA limit and the 35 nA aim.
 
 ## Kit leakage figures
 
@@ -84,7 +84,3 @@ The shorter hold clamp leaks less out of CMP while the slicer runs, so the thres
 | total | 19.3 |
 
 Three more nodes float in power-down since CMP and ICN are lifted: the core's ts (near VDD), the conveyor's o2s and the bank's n1 (near 0.14 V). Each sits between two off devices in a branch that is cut, and each returns to its bias within the wake-up hold.
-
-## After the trip-referenced clamps
-
-The PG-gated clamp that lifted CMP in power-down is gone with the new clamps, so CMP rests low and the switch XMNS again has VDD on its gate over a channel near VSS. A PMOS pull-up on CMP during power-down was tried in its place. It fought the upper clamp, whose diode UPPER is parked at VSS (18.5 uA), and parking UPPER at VDD instead put the supply across the 120-finger diode, which leaked 87 nA at fast (`signoff sim signoff/lishyst.toml powerdown --corner fast` on scratch copies, schematic). Neither was kept. The powerdown bench reads 26.4 nA at fast, still inside the 35 nA aim (`make crossings`, schematic). The hold clamp went back to 0.3/0.5, because at 0.3/0.13 the slow wake-up run stopped on a timestep too small with the new clamps in place.
