@@ -82,25 +82,25 @@ The project's own configuration, signoff/lishyst_review.toml, holds the cases fr
 | power-down current at the hot crossings | 50 nA | 26.4 nA | ff at 1.32 V and 85 C, passives wcs |
 | wake-up at sf and fs | 2 us, OUT low at 0.8 uA | 1.36 us, 0.009 % | fs, sf |
 
-The crossings of the specification's ranges were run once outside CI (`make crossings`, recorded in doc/runs/crossings.txt, schematic, without mismatch). Every row held at every crossing.
+The crossings of the specification's ranges were run outside CI with `make crossings`. The recorded run in doc/runs/crossings.txt was made on the first cut with the threshold copies moved into the bank, before the power-down, mismatch and bank changes, so its figures are those of that circuit (schematic, without mismatch). Every row held there except the trip margin at three fs crossings. The run on the final netlists was started and not completed in this session, and signoff/pending lists it. The review configuration repeats the six crossings where margins were thinnest on the final netlists in every CI run.
 
 | crossing | Ith+, Ith- error, % | step rise, fall, ns | trip margin, V | power-down, nA | wake-up at 1.2 uA, us |
 |---|---|---|---|---|---|
-| ss, 1.08 V, -20 C | 0.92, 1.08 | 210, 172 | 0.132 | 0.3 | 1.59 |
-| ss, 1.08 V, -20 C, passives bcs | 0.92, 1.08 | 210, 172 | 0.132 | 0.3 | 1.56 |
-| ss, 1.08 V, 85 C | 1.68, 1.08 | 263, 224 | 0.179 | 2.4 | 1.50 |
-| ss, 1.32 V, -20 C | 1.04, 0.60 | 192, 171 | 0.133 | 0.3 | 1.48 |
-| ff, 1.08 V, 85 C | 2.78, -1.69 | 240, 230 | 0.115 | 22.3 | 0.96 |
-| ff, 1.08 V, -20 C | 1.22, 0.75 | 190, 171 | 0.118 | 1.0 | 1.27 |
-| ff, 1.32 V, 85 C, passives wcs | 3.00, -3.24 | 238, 225 | 0.141 | 26.4 | 0.97 |
-| sf, 1.08 V, -20 C | 1.20, 0.69 | 196, 178 | 0.133 | 0.4 | 1.41 |
-| sf, 1.08 V, 85 C | 1.99, 0.28 | 247, 231 | 0.130 | 6.8 | 1.30 |
-| sf, 1.32 V, -20 C | 1.31, 0.05 | 191, 177 | 0.132 | 0.7 | 1.34 |
-| sf, 1.32 V, 85 C | 2.09, -0.49 | 240, 226 | 0.139 | 8.4 | 1.32 |
-| fs, 1.08 V, -20 C | 1.01, 1.10 | 203, 163 | 0.126 | 0.3 | 1.42 |
-| fs, 1.08 V, 85 C | 2.10, 0.18 | 253, 221 | 0.121 | 7.3 | 1.26 |
-| fs, 1.32 V, -20 C | 1.14, 0.74 | 188, 164 | 0.127 | 0.7 | 1.35 |
-| fs, 1.32 V, 85 C | 2.30, -1.04 | 241, 218 | 0.159 | 9.6 | 1.24 |
+| ss, 1.08 V, -20 C | 0.41, 1.84 | 203, 213 | 0.109 | 0.2 | 1.40 |
+| ss, 1.08 V, -20 C, passives bcs | 0.41, 1.84 | 203, 213 | 0.109 | 0.2 | 1.38 |
+| ss, 1.08 V, 85 C | 1.16, 1.86 | 268, 254 | 0.167 | 1.6 | 1.33 |
+| ss, 1.32 V, -20 C | 0.56, 1.71 | 224, 217 | 0.281 | 0.8 | 1.38 |
+| ff, 1.08 V, 85 C | 2.05, -0.53 | 268, 252 | 0.104 | 31.2 | 0.99 |
+| ff, 1.08 V, -20 C | 0.69, 1.69 | 209, 208 | 0.144 | 3.3 | 1.13 |
+| ff, 1.32 V, 85 C, passives wcs | 2.27, -1.67 | 269, 253 | 0.117 | 46.1 | 1.00 |
+| sf, 1.08 V, -20 C | 0.64, 1.63 | 218, 204 | 0.205 | 0.6 | 1.29 |
+| sf, 1.08 V, 85 C | 1.43, 1.27 | 281, 245 | 0.111 | 8.2 | 1.23 |
+| sf, 1.32 V, -20 C | 0.76, 1.35 | 236, 210 | 0.207 | 1.7 | 1.26 |
+| sf, 1.32 V, 85 C | 1.55, 0.90 | 290, 246 | 0.124 | 11.5 | 1.21 |
+| fs, 1.08 V, -20 C | 0.47, 1.92 | 196, 215 | 0.092 | 1.5 | 1.23 |
+| fs, 1.08 V, 85 C | 1.34, 1.11 | 258, 260 | 0.080 | 9.1 | 1.12 |
+| fs, 1.32 V, -20 C | 0.65, 1.81 | 209, 221 | 0.133 | 4.4 | 1.20 |
+| fs, 1.32 V, 85 C | 1.58, 0.35 | 263, 261 | 0.092 | 15.8 | 1.11 |
 
 Two of the project's own aims for margin before extraction are recorded here. Power-down is within 35 nA at every corner and crossing. The step misses 250 ns at fast and at the hot crossings, with 296 ns at sf, 1.32 V, 85 C the slowest. Clamps referenced to a replica of the trip met it at tt, slow and fast and lifted the trip margin at the skewed crossings, but ngspice could not simulate them at every corner, so they were taken out (doc/notes/step-response.md). The step aim and the trip margin at three fs crossings stand in signoff/pending.
 
