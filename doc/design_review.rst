@@ -31,7 +31,7 @@ The plan was reviewed before design work by reading it against the specification
      - The CMP window closes at Iref = 4 uA.
      - serious
      - Switches are 2/0.5 NMOS and 8/0.5 PMOS, and the cascode bias leaves the NMOS and PMOS copies 0.41 and 0.34 V of drain voltage at 4 uA.
-     - thresholds at tt and 4 uA, trip_margin_4ua (REVIEW4).
+     - thresholds at tt and 4 uA, trip_margin_4ua (0.126 V).
    * - F5
      - The mismatch budget does not close at 1.25 % a stage.
      - serious
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reading it against the specification
      - The copies of MNd draw supply current in power-down.
      - serious
      - The copies are cut by PDB, and MNd stays connected.
-     - Review row powerdown_positive_input at +2 uA; make target ``powerdown-input``. PDPOS at fast.
+     - Review row powerdown_positive_input at +2 uA; make target ``powerdown-input``. 18.2 nA at fast.
    * - F9
      - The conveyor's negative path settles after HOLD falls.
      - serious
@@ -61,7 +61,7 @@ The plan was reviewed before design work by reading it against the specification
      - A short power-down leaves the wake timer partly charged.
      - serious
      - PD discharges the timer capacitor through its own switch and parks every replica node.
-     - Review row wake_after_short_powerdown (100 ns PD pulse); make target ``wake-pulse``. OUT peaks at 0.010 % of VDD (``signoff sim signoff/lishyst_review.toml wake_pulse``).
+     - Review row wake_after_short_powerdown (100 ns PD pulse); make target ``wake-pulse``. OUT peaks at 0.011 % of VDD.
    * - F11
      - Negative input in power-down drives X below VSS.
      - serious (reliability)
@@ -71,7 +71,7 @@ The plan was reviewed before design work by reading it against the specification
      - The mismatch run takes longer than planned.
      - minor
      - Ramps are slow only within 15 % of each threshold. One thresholds run takes about 7 s at 1 uA.
-     - The README records the time of the whole CI run (CITIME).
+     - The README records the time of the whole CI run (about 13 minutes on 8 cores).
    * - F13
      - The conveyor's port list lacks its cascode biases.
      - minor

@@ -70,17 +70,19 @@ The project's own configuration, signoff/lishyst_review.toml, holds the cases fr
 
 | review row | limit | figure | where |
 |---|---|---|---|
-| CMP trip to the nearer window edge | at least 0.1 V | 0.121 V | fs, 1.08 V, 85 C |
-| the same at Iref = 4 uA | at least 0.1 V | 0.148 V | tt |
-| power-down current with +2 uA at IN | 50 nA | 25.2 nA | fast |
+| CMP trip to the nearer window edge | at least 0.1 V | 0.077 V, missed (pending) | fs, 1.08 V, 85 C |
+| the same at tt, slow, fast, sf and fs | at least 0.1 V | 0.101 V | fs |
+| the same at Iref = 4 uA | at least 0.1 V | 0.126 V | tt |
+| power-down current with +2 uA at IN | 50 nA | 18.2 nA | fast |
 | lowest IN voltage in power-down at -2 uA | above -0.3 V | -0.218 V | slow |
-| highest OUT after a 100 ns power-down | 10 % of VDD | 0.012 % | fast |
-| release to OUT rising at 2 uA | 2 us | 1.34 us | slow |
-| Ith+ and Ith- error, mean +/- 3 sigma of 30 samples | within 12 % | 8.1 % and 9.2 % | sf and fs |
-| step at sf and fs, rise and fall | 300 ns | 214 and 195 ns | fs and sf |
-| step at the six crossings, rise and fall | 300 ns | 263 and 226 ns | ss at 1.08 V and 85 C, sf at 1.32 V and 85 C |
-| power-down current at the hot crossings | 50 nA | 26.4 nA | ff at 1.32 V and 85 C, passives wcs |
-| wake-up at sf and fs | 2 us, OUT low at 0.8 uA | 1.36 us, 0.009 % | fs, sf |
+| highest OUT after a 100 ns power-down | 10 % of VDD | 0.011 % | fs, 1.32 V, 85 C |
+| Ith+ and Ith- error, mean +/- 3 sigma of 30 samples | within 12 % | 8.2 % and 9.4 % | sf and fs |
+| step at sf and fs, rise and fall | 300 ns | 260 and 238 ns | sf and fs |
+| step at the six crossings, rise and fall | 300 ns | 296 and 265 ns | sf at 1.32 V and 85 C, fs at 1.32 V and 85 C |
+| power-down current at the hot crossings | 50 nA | 19.4 nA | ff at 1.32 V and 85 C, passives wcs |
+| wake-up at sf and fs | 2 us, OUT low at 0.8 uA | 1.48 us, 0.011 % | sf, fs |
+
+The review figures come from the same CI run, in which one run (the 2 uA wake-up at tt) stopped on a timestep too small and gave no figure. The review configuration now sets trtol to 1 for that reason, and was run again alone on a clean clone (`signoff run signoff/lishyst_review.toml`). That CI run took about 13 minutes on 8 cores.
 
 The crossings of the specification's ranges were run outside CI with `make crossings`. The recorded run in doc/runs/crossings.txt was made on the first cut with the threshold copies moved into the bank, before the power-down, mismatch and bank changes, so its figures are those of that circuit (schematic, without mismatch). Every row held there except the trip margin at three fs crossings. The run on the final netlists was started and not completed in this session, and signoff/pending lists it. The review configuration repeats the six crossings where margins were thinnest on the final netlists in every CI run.
 
@@ -117,7 +119,7 @@ make          # the whole slicer at typical: the function bench at tt, which pri
 make test     # installs pytest, runs the measurement tests, signoff run on both configurations, and prints signoff/pending
 ```
 
-CI runs `bash .ci/run`, which installs its Debian packages and then calls `make test`. A whole run took 288 s on 8 cores.
+CI runs `bash .ci/run`, which installs its Debian packages and then calls `make test`. A whole run takes about 13 minutes on 8 cores, most of it the 30 mismatch samples at five corners.
 
 While you design, run one bench at one corner, for example `signoff sim signoff/lishyst.toml step --corner tt`. The review runs are make targets (`make review-runs`, or `trip-window`, `powerdown-input`, `wake-pulse` and `wake-strong` alone), and their output is written to doc/runs/. `make crossings` runs the short benches once at the 15 crossings of supply, temperature, process and passives in benches/crossings.toml and records the output in doc/runs/crossings.txt, failures too. It takes about 4 minutes on 8 cores and is not part of CI.
 
