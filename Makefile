@@ -6,13 +6,24 @@ CROSSINGS := benches/crossings.toml
 JOBS ?= $(shell nproc)
 RUNS := doc/runs
 
-.PHONY: all function deps test pytest signoff pending review-runs trip-window powerdown-input wake-pulse wake-strong crossings
+.PHONY: all function layout deps test pytest signoff pending review-runs trip-window powerdown-input wake-pulse wake-strong crossings
 
 # whole slicer at typical: 16-bit pattern into the flop
 all: function
 
 function:
 	signoff sim $(CONFIG) function --corner tt --out build/signoff/function
+
+# drawn cells, from their Magic scripts, into build/layout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := lishyst_bank lishyst_core
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
+	test -s $@
 
 # tools and packages the tests use
 deps:
