@@ -45,11 +45,4 @@ XMPF VSS f1 BUF BUF sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMPFB BUF PG tf VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPFX tf PD VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* wire loads
-C1 CMP VSS 15f
-C2 ICN VSS 5f
-C3 ICP VSS 5f
-C4 f1 VSS 5f
-C5 BUF VSS 5f
-
 .ends
