@@ -6,7 +6,7 @@ CROSSINGS := benches/crossings.toml
 JOBS ?= $(shell nproc)
 RUNS := doc/runs
 
-.PHONY: all function layout deps test pytest signoff pending review-runs trip-window powerdown-input wake-pulse wake-strong crossings
+.PHONY: all function layout view deps test pytest signoff pending review-runs trip-window powerdown-input wake-pulse wake-strong crossings
 
 # whole slicer at typical: 16-bit pattern into the flop
 all: function
@@ -24,6 +24,12 @@ build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
 	test -s $@
+
+# PNG view of the core, committed beside its script
+view: doc/lishyst_core.png
+
+doc/lishyst_core.png: build/layout/lishyst_core.gds layout/view.py
+	python3 layout/view.py $< $@
 
 # tools and packages the tests use
 deps:
