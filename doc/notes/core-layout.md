@@ -49,14 +49,14 @@ signoff/lishyst.toml gives the core its layout, so every locked row simulates th
 |---|---|---|
 | step at tt (`signoff sim signoff/lishyst.toml step --corner tt`) | 238.9, 225.4 ns | 246, 233 ns |
 | step at slow (`signoff sim signoff/lishyst.toml step --corner slow`) | 206.5, 211.9 ns | 202.8, 213.0 ns |
-| step at fast (`signoff sim signoff/lishyst.toml step --corner fast -j 2`) | stopped, see below | 274, 258 ns |
+| step at fast (`signoff sim signoff/lishyst.toml step --corner fast`, trtol 1) | 266.4, 251.4 ns | 274, 258 ns |
 | powerdown at fast (`signoff sim signoff/lishyst.toml powerdown --corner fast -j 2`) | 19.32 nA | 19.4 nA |
 
 The schematic without wire loads gives 259.8 and 250.6 ns at fast (`signoff sim signoff/lishyst.toml step --corner fast --schematic`).
 
 ## Problems met
 
-**Timestep too small at fast.** With the extracted core the step bench stops at fast at 6.27 us, about 260 ns after the step up, with "trouble with node pd". Two copies of that run's deck finished. With the extracted coupling capacitors tied to VSS instead, the step took 266.9 and 251.6 ns. With the schematic's devices and the extracted capacitors, it took 269.0 and 256.5 ns (`ngspice -b` on copies of the run folder, extracted). Neither change points at one element, which matches the earlier stops in this design. The options and limits are unchanged, and signoff/pending lists step_up and step_down at fast.
+**Timestep too small at fast.** With the extracted core the step bench stopped at fast at 6.27 us, about 260 ns after the step up, with "trouble with node pd". Two copies of that run's deck finished, one with the extracted coupling capacitors tied to VSS and one with the schematic's devices and the extracted capacitors, so no single element was to blame. The configuration now sets trtol to 1, as the review configuration already did, which takes shorter time steps. The step at fast then reads 266.4 and 251.4 ns (`signoff sim signoff/lishyst.toml step --corner fast`, extracted core, schematic bank). rshunt at 1e13 Ohm in place of trtol gave the same figures within 0.1 ns.
 
 **Gate contact on one side.** The first cut took a single gate contact on each device, so that the drains and sources could leave the other way. On the side without a contact the generator draws the guard ring within 0.3 um of the gate, and KLayout reported pSD.i on every PMOS and pSD.j on every NMOS. Every ringed device now takes both contacts, and the drain and source wires step 0.2 um outward to clear the spare one. The spare contact is lengthened to reach the metal2 area rule (M2.d).
 
