@@ -56,13 +56,4 @@ XMNP1 NC PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.
 XMPP2 PG PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPP3 PC PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* wire loads
-C1 NG VSS 20f
-C2 NC VSS 20f
-C3 PG VSS 20f
-C4 PC VSS 20f
-C5 IREF VSS 10f
-C6 ICN VSS 5f
-C7 ICP VSS 5f
-
 .ends
