@@ -127,8 +127,9 @@ proc ring {layer x1 y1 x2 y2} {
 set left -10.0
 set right [expr {$track(VDD) + 1.6}]
 
-# NMOS switches and cascodes below the array
+# ICN copy cascode at the bottom edge, then switches and cascodes below the array
 set cursor 1.2
+device MNC1 nmos 4 1 ICN NC n1
 device MNP0 nmos 0.5 0.13 NG PD VSS
 device MNP1 nmos 0.5 0.13 NC PD VSS
 device MNI0 nmos 4 0.13 IREF PDB NC
@@ -152,7 +153,6 @@ device MN0B nmos 2.25 15 n0 NG s0
 device MNDB nmos 2.25 15 VSS VSS VSS
 
 # NMOS copy cascodes and the power-down inverter
-device MNC1 nmos 4 1 ICN NC n1
 device MNC2 nmos 4 1 PG NC n2
 device MNC3 nmos 1 1 PC NC n3 1.2
 device MNDI nmos 0.15 0.13 PDB PD VSS
@@ -202,9 +202,10 @@ foreach y [list [expr {$well + 0.8}] [expr {$ceiling - 0.8}]] {
     pin VDD $y
 }
 
-# ICN and ICP leave the cell at its top edge
+# ICN leaves the cell at its bottom edge, ICP at its top edge
+set floor -0.6
 set edge [expr {$ceiling + 0.6}]
-pin ICN $edge
+pin ICN $floor
 pin ICP $edge
 
 # Metal2 tracks, the rails one micron wide
@@ -213,14 +214,17 @@ foreach net $nets {
     set x $track($net)
     set y1 [expr {$low($net) - 0.25}]
     set y2 [expr {$high($net) + 0.25}]
-    if {$net eq "ICN" || $net eq "ICP"} {set y2 $edge}
+    if {$net eq "ICN"} {set y1 $floor}
+    if {$net eq "ICP"} {set y2 $edge}
     rect m2 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
 # Label the ports on their tracks
 foreach net {VDD VSS IREF PD NG NC PG PC ICN ICP} {
     set x $track($net)
-    set y [expr {$net eq "ICN" || $net eq "ICP" ? $edge - 0.2 : ($low($net) + $high($net)) / 2.0}]
+    set y [expr {($low($net) + $high($net)) / 2.0}]
+    if {$net eq "ICN"} {set y [expr {$floor + 0.2}]}
+    if {$net eq "ICP"} {set y [expr {$edge - 0.2}]}
     box ${x}um ${y}um ${x}um ${y}um
     label $net c m2
     port make
