@@ -6,7 +6,7 @@ CROSSINGS := benches/crossings.toml
 JOBS ?= $(shell nproc)
 RUNS := doc/runs
 
-.PHONY: all function layout deps test pytest signoff pending review-runs trip-window powerdown-input wake-pulse wake-strong crossings
+.PHONY: all function layout views deps test pytest signoff pending review-runs trip-window powerdown-input wake-pulse wake-strong crossings
 
 # whole slicer at typical: 16-bit pattern into the flop
 all: function
@@ -24,6 +24,14 @@ build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
 	test -s $@
+
+# PNG views of the drawn cells, committed under doc
+PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+views: $(DRAWN:%=doc/%.png)
+
+doc/%.png: build/layout/%.gds doc/draw_cell.py
+	$(PYTHON) doc/draw_cell.py $< $@
 
 # tools and packages the tests use
 deps:

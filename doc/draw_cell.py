@@ -1,0 +1,46 @@
+"""Draw a PNG view of a drawn cell from its GDS."""
+
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+LAYERS = [
+    ("NWell", 31, 0, 0x80c080, 9),
+    ("Activ", 1, 0, 0x40a040, 5),
+    ("pSD", 14, 0, 0xc0a060, 9),
+    ("GatPoly", 5, 0, 0xd03030, 0),
+    ("Cont", 6, 0, 0x202020, 0),
+    ("Metal1", 8, 0, 0x3060d0, 5),
+    ("Via1", 19, 0, 0x101010, 0),
+    ("Metal2", 10, 0, 0xc0c040, 7),
+    ("Via2", 29, 0, 0x101010, 0),
+    ("Metal3", 30, 0, 0xc040c0, 11),
+]
+
+
+def main(gds, png, height=1100):
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    view.max_hier()
+
+    # show only the layers that matter for a review
+    view.clear_layers()
+    for name, layer, datatype, color, dither in LAYERS:
+        node = lay.LayerPropertiesNode()
+        node.source = f"{name} {layer}/{datatype}@1"
+        node.fill_color = color
+        node.frame_color = color
+        node.dither_pattern = dither
+        view.insert_layer(view.end_layers(), node)
+
+    view.set_config("background-color", "#ffffff")
+    view.zoom_fit()
+    box = view.cellview(0).cell.dbbox()
+    width = max(200, int(height * box.width() / box.height()))
+    print(f"writing {png}, {width} x {height} px")
+    view.save_image(png, width, height)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1], sys.argv[2])
