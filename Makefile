@@ -1,6 +1,7 @@
 # lishyst
 
 CONFIG := signoff/lishyst.toml
+BANK := signoff/lishyst_bank.toml
 REVIEW := signoff/lishyst_review.toml
 CROSSINGS := benches/crossings.toml
 JOBS ?= $(shell nproc)
@@ -45,8 +46,9 @@ test: deps pytest signoff pending
 pytest:
 	python3 -m pytest -v tests
 
-signoff:
+signoff: build/layout/lishyst_bank.gds
 	signoff run $(CONFIG) -j $(JOBS)
+	signoff run $(BANK) -j $(JOBS)
 	signoff run $(REVIEW) -j $(JOBS)
 
 pending:

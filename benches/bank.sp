@@ -27,6 +27,14 @@ let icn_error = 100 * (icn - iref) / iref
 let icp_error = 100 * (icp - iref) / iref
 let icn_ua = icn * 1e6
 let icp_ua = icp * 1e6
+let ng = v(ng)
+let nc = v(nc)
+let pg = v(pg)
+let pc = v(pc)
+echo "ng_v = $&ng"
+echo "nc_v = $&nc"
+echo "pg_v = $&pg"
+echo "pc_v = $&pc"
 echo "icn_ua = $&icn_ua"
 echo "icp_ua = $&icp_ua"
 echo "icn_error_pct = $&icn_error"
