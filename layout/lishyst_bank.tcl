@@ -10,7 +10,7 @@ delete
 # Every device sits in its own row, centred on x = 0. Its left terminal reaches the
 # net tracks on Metal3, its right terminal and gate on Metal1, and the tracks are
 # vertical Metal2 to the right of the rows.
-set pitch 0.7
+set pitch 0.6
 set first 9.6
 set nets {VSS NG NC PDB PD IREF s0 s1 s2 s3 n0 n1 n2 n3 ICN PG PC t1 t2 t3 p1 p2 ICP VDD}
 set index 0
@@ -56,7 +56,7 @@ proc stub3 {net x y} {
 }
 
 # Place one device row and wire it
-proc device {name type w l left gate right {gap 0.8}} {
+proc device {name type w l left gate right {gap 0.4}} {
     global cursor
     box 0um 0um 0um 0um
     magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf 1 m 1 viasrc 0 viadrn 0 viagate 0
@@ -124,7 +124,7 @@ proc ring {layer x1 y1 x2 y2} {
     rect $layer [expr {$x2 - $width}] $y1 $x2 $y2
 }
 
-set left -10.0
+set left -9.0
 set right [expr {$track(VDD) + 1.6}]
 
 # ICN copy cascode at the bottom edge, then switches and cascodes below the array
@@ -155,7 +155,7 @@ device MNDB nmos 2.25 15 VSS VSS VSS
 # NMOS copy cascodes and the power-down inverter
 device MNC2 nmos 4 1 PG NC n2
 device MNC3 nmos 1 1 PC NC n3 1.2
-device MNDI nmos 0.15 0.13 PDB PD VSS
+device MNDI nmos 0.15 0.13 PDB PD VSS 1.0
 
 # substrate ring, tied to VSS on both ends of its track
 set top [expr {$cursor + 0.4}]
