@@ -18,7 +18,7 @@ The NMOS dummies have gate, source and drain on VSS and the PMOS dummies on VDD,
 | VDD, VSS | Metal2, 1 um wide | inside the cell, on their tap rings |
 | IREF, PD, NG, NC, PG, PC | Metal2 | inside the cell |
 
-Every N+ area outside the NWell lies within 18 um of the left side of the substrate ring, so LU.b (20 um) holds by construction. The project's own measurement of LU.b is not built yet.
+Every N+ area outside the NWell lies within 17 um of the left side of the substrate ring, so LU.b (20 um) holds by construction. The project's own measurement of LU.b is not built yet.
 
 ## Results
 
@@ -28,8 +28,8 @@ The figures below come from `signoff run signoff/lishyst_bank.toml -j 2` on the 
 |---|---|
 | DRC (KLayout deck) | no violation |
 | LVS | 29 devices and 10 ports match |
-| area | 5664.5 um2 (37.0 by 153.3 um) |
-| wiring capacitance | 293.7 fF |
+| area | 4708.6 um2 (33.9 by 139.1 um) |
+| wiring capacitance | 300.6 fF |
 | fault_cascode_bias | caught by LVS |
 
 | corner | ICN error, extracted | ICN error, schematic | ICP error, extracted | ICP error, schematic |
@@ -38,15 +38,20 @@ The figures below come from `signoff run signoff/lishyst_bank.toml -j 2` on the 
 | slow | 0.24 % | 0.26 % | 0.21 % | 0.22 % |
 | fast | 0.52 % | 0.63 % | 0.78 % | 0.95 % |
 
-With the extracted bank in signoff/lishyst.toml, the thresholds and the step at tt read as follows (`signoff sim signoff/lishyst.toml thresholds --corner tt -j 2` and `signoff sim signoff/lishyst.toml step --corner tt -j 2`, schematic runs with `--schematic`). The schematic column is the netlist without the estimated wire loads, so its step is 2 to 3 ns faster than the 246/233 ns that the loads gave.
+With the extracted bank in signoff/lishyst.toml, the slicer's figures read as follows. The extracted column comes from `signoff sim signoff/lishyst.toml BENCH --corner CORNER -j 2` (review rows from signoff/lishyst_review.toml), and the schematic column from the same command with `--schematic`. The schematic is the netlist without the estimated wire loads, so its step is 2 to 3 ns faster than the 246/233 ns that the loads gave.
 
-| figure | extracted | schematic |
-|---|---|---|
-| Ith+ error at 0.5, 1, 4 uA | 1.55, 1.69, 2.12 % | 1.32, 1.49, 2.12 % |
-| Ith- error at 0.5, 1, 4 uA | 1.18, 1.26, 0.94 % | 0.85, 1.06, 1.03 % |
-| Ith+ and Ith- error, 3 sigma of 30 samples | 7.49 and 10.71 % | not run |
-| step rise, fall | 245.1, 231.9 ns | 243.3, 229.9 ns |
-| wake-up at 1.2 uA, slow | 1.648 us | 1.546 us |
+| figure | corner | extracted | schematic |
+|---|---|---|---|
+| Ith+ error at 0.5, 1, 4 uA | tt | 1.55, 1.69, 2.12 % | 1.32, 1.49, 2.12 % |
+| Ith- error at 0.5, 1, 4 uA | tt | 1.18, 1.26, 0.94 % | 0.85, 1.06, 1.03 % |
+| Ith+ and Ith- error, 3 sigma of 30 samples | tt | 7.70 and 9.15 % | not run |
+| step rise, fall | tt | 245.1, 231.9 ns | 243.3, 229.9 ns |
+| wake-up at 1.2 uA | slow | 1.638 us | 1.546 us |
+| highest OUT after release at 0.8 uA | tt, slow, fast | 0.011 % of VDD at most | not run |
+| power-down current | fast | 19.3 nA | not run |
+| CMP trip margin at 1 uA, 4 uA | tt | 0.187, 0.107 V | 0.185, 0.126 V |
+
+The power-down and wake-hold figures were taken on the first cut (5664 um2), whose devices and nets are those of the final layout.
 
 ## Problems met
 
@@ -58,9 +63,11 @@ With the extracted bank in signoff/lishyst.toml, the thresholds and the step at 
 
 **Stale paint.** Magic's `load` reads back the cell saved by the previous run, so wires of an older script stayed in the layout and gave DRC errors at places where the new script drew nothing. The script deletes everything in the cell after loading it.
 
-**ICN capacitance.** The first cut put the ICN copy's cascode MNC1 above the NMOS array and ran ICN up through the PMOS rows to the top edge, which gave ICN 14.3 fF of wiring. MNC1 is now the bottom row, and ICN leaves at the bottom edge with 2.2 fF. ICP has 2.9 fF.
+**ICN capacitance.** The first cut put the ICN copy's cascode MNC1 above the NMOS array and ran ICN up through the PMOS rows to the top edge, which gave ICN 14.3 fF of wiring. MNC1 is now the bottom row, and ICN leaves at the bottom edge with 2.1 fF. ICP has 2.7 fF.
 
-**Bias node capacitance.** The extraction gives NG 68 fF, NC 38 fF, PG 34 fF and PC 27 fF, against the 20 fF each that the schematic estimated. Most of it is the 15 um gate contacts of the NMOS array and the long tracks. It slows the wake-up at slow by 0.1 us, which stays within its 2 us limit. The thresholds at tt moved by up to 0.33 % (Ith- at 0.5 uA) while the copies themselves moved by less than 0.2 %, and the cause was not traced.
+**Bias node capacitance.** The extraction gives NG 68 fF, NC 41 fF, PG 29 fF and PC 30 fF, against the 20 fF each that the schematic estimated. Most of it is the 15 um gate contacts of the NMOS array and the long tracks. It slows the wake-up at slow by 0.09 us, which stays within its 2 us limit. The thresholds at tt moved by up to 0.33 % (Ith- at 0.5 uA) while the copies themselves moved by less than 0.2 %, and the cause was not traced.
 
 **Narrow fingers.** Splitting MN0, MN1 and MN2 into 2.25 um fingers raises the NMOS diode's gate voltage, because the kit's model gives a narrower device a higher threshold. At Iref = 4 uA and tt, NG rises from 0.461 to 0.472 V and NC from 0.743 to 0.755 V, and a schematic with the same fingers gives the same voltages, so the shift is the fingers' and not the wiring's (`signoff sim signoff/lishyst_bank.toml bank --corner tt --at iref=4e-6`, extracted and schematic). The NMOS copy then needs 12 mV more at ICN, and the CMP window at 4 uA narrows. The review row trip_margin_4ua reads 0.107 V on the extracted bank against 0.126 V on the schematic (`signoff sim signoff/lishyst_review.toml trip_window --corner tt`), above its 0.1 V limit. At 1 uA the margin hardly moves (0.104 V at fs, 0.078 V at fs, 1.08 V, 85 C, extracted).
+
+**Area.** The first cut kept 0.8 um between rows and 0.7 um between tracks and measured 5664.5 um2. Rows 0.4 um apart and tracks at a 0.6 um pitch bring it to 4708.6 um2. The power-down inverter keeps 1 um to the substrate ring above it, because its gate pad stands 0.28 um above its cell.
 
