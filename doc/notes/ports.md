@@ -11,6 +11,6 @@
 | lishyst_core | VDD VSS PD CMP BUF SW SWB HOLD ICN ICP NG NC PG PC |
 | lishyst_output | VDD VSS PD BUF SW SWB HOLD OUT PG PC |
 
-ICN and ICP run between the two cells, so each carries an estimated 5 fF of wire in the bank as well as the 5 fF that the core had on the copies' drains. The move added about 2 ns to the step at tt (240 and 229 ns against 238 and 227 ns, schematic, `signoff sim signoff/lishyst.toml step --corner tt`), and the trip_window bench still reads a margin of 0.190 V at tt and 0.101 V at 4 uA (schematic, `signoff sim signoff/lishyst_review.toml trip_window --corner tt`).
+ICN and ICP run between the two cells, so each carries an estimated 5 fF of wire in the bank as well as the 5 fF that the core had on the copies' drains. The move added about 2 ns to the step at tt (240 and 229 ns against 238 and 227 ns, schematic, `signoff sim signoff/lishyst.toml step --corner tt`), and the trip_window bench still reads a margin of 0.190 V at tt and 0.101 V at 4 uA (schematic, `signoff sim signoff/lishyst_review.toml trip_window --corner tt`). The drawn bank replaces the bank's estimate with its extracted wiring, 2.1 fF on ICN and 2.7 fF on ICP (extracted layout, `signoff run signoff/lishyst_bank.toml`).
 
 The README's block diagram shows the ports as built.
