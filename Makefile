@@ -1,12 +1,14 @@
 # lishyst
 
 CONFIG := signoff/lishyst.toml
+BANK := signoff/lishyst_bank.toml
+CORE := signoff/lishyst_core.toml
 REVIEW := signoff/lishyst_review.toml
 CROSSINGS := benches/crossings.toml
 JOBS ?= $(shell nproc)
 RUNS := doc/runs
 
-.PHONY: all function layout view deps test pytest signoff pending review-runs trip-window powerdown-input wake-pulse wake-strong crossings
+.PHONY: all function layout views deps test pytest signoff pending review-runs trip-window powerdown-input wake-pulse wake-strong crossings
 
 # whole slicer at typical: 16-bit pattern into the flop
 all: function
@@ -25,11 +27,13 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
 	test -s $@
 
-# PNG view of the core, committed beside its script
-view: doc/lishyst_core.png
+# PNG views of the drawn cells, committed under doc
+PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-doc/lishyst_core.png: build/layout/lishyst_core.gds layout/view.py
-	python3 layout/view.py $< $@
+views: $(DRAWN:%=doc/%.png)
+
+doc/%.png: build/layout/%.gds doc/draw_cell.py
+	$(PYTHON) doc/draw_cell.py $< $@
 
 # tools and packages the tests use
 deps:
@@ -43,8 +47,10 @@ test: deps pytest signoff pending
 pytest:
 	python3 -m pytest -v tests
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG) -j $(JOBS)
+	signoff run $(BANK) -j $(JOBS)
+	signoff run $(CORE) -j $(JOBS)
 	signoff run $(REVIEW) -j $(JOBS)
 
 pending:

@@ -8,10 +8,10 @@ You build the layout and its view with:
 
 ```
 make build/layout/lishyst_core.gds
-make view
+make views
 ```
 
-The view (doc/lishyst_core.png) is drawn by layout/view.py with the kit's layer colours.
+The view (doc/lishyst_core.png) is drawn by doc/draw_cell.py, as is the bank's.
 
 ## Results
 
