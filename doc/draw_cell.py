@@ -19,7 +19,7 @@ LAYERS = [
 ]
 
 
-def main(gds, png, height=1100):
+def main(gds, png, size=1100):
     view = lay.LayoutView()
     view.load_layout(gds, True)
     view.max_hier()
@@ -37,7 +37,9 @@ def main(gds, png, height=1100):
     view.set_config("background-color", "#ffffff")
     view.zoom_fit()
     box = view.cellview(0).cell.dbbox()
-    width = max(200, int(height * box.width() / box.height()))
+    scale = size / max(box.width(), box.height())
+    width = max(200, int(scale * box.width()))
+    height = max(200, int(scale * box.height()))
     print(f"writing {png}, {width} x {height} px")
     view.save_image(png, width, height)
 
