@@ -31,6 +31,7 @@ deps:
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not installed"; exit 1; }; done
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "error: no ihp-sg13g2 kit under PDK_ROOT ($$PDK_ROOT)"; exit 1; }
 	python3 -m pip install --quiet --disable-pip-version-check pytest
+	python3 -c "import klayout.db" 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check klayout
 
 test: deps pytest signoff pending
 
