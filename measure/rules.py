@@ -170,13 +170,50 @@ def wide_spaces(layout, top):
     return pieces, worst
 
 
+def extracted_devices(path, cell):
+    try:
+        with open(path) as netlist:
+            lines = netlist.read().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"cannot read netlist {path}: {error}")
+
+    # count the MOS instances of the extracted subcircuit
+    inside = False
+    count = 0
+    found = False
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside = found = True
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword[0] in "xm" and any(word.startswith("sg13_") for word in words):
+            count += 1
+    if not found:
+        raise MeasureError(f"netlist {path} has no subcircuit {cell}, so it is not this layout's")
+    if count == 0:
+        raise MeasureError(f"subcircuit {cell} in {path} holds no MOS device")
+    return count
+
+
 def figures(path, options):
-    if options:
-        raise MeasureError(f"rules takes no options, not {sorted(options)}")
+    unknown = set(options) - {"netlist"}
+    if unknown:
+        raise MeasureError(f"rules takes only netlist=PATH, not {sorted(unknown)}")
     layout, top = load(path)
     print(f"top cell {top.name}, database unit {layout.dbu:g} um", file=sys.stderr)
 
-    result = {"lub_um": latchup(layout, top)}
+    result = {}
+
+    # Check the extracted netlist against the measured cell, so that a figure never
+    # comes from a GDS other than the one that was extracted.
+    if "netlist" in options:
+        result["extracted_devices"] = extracted_devices(options["netlist"], top.name)
+
+    result["lub_um"] = latchup(layout, top)
     pieces, worst = wide_spaces(layout, top)
     result["wide_pieces"] = pieces
     if pieces == 0:

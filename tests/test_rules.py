@@ -192,6 +192,41 @@ def test_command_prints_figures(tmp_path):
     assert any(line.startswith("wide_space_ratio = 2.27") for line in lines)
 
 
+# extracted netlist of the measured cell
+
+NETLIST = """* extracted
+.subckt TOP VDD VSS A
+X0 A VSS VSS VSS sg13_lv_nmos w=1u l=0.13u
+X1 A VDD VDD VDD sg13_lv_pmos w=1u l=0.13u
+Cw0 A VSS 1e-15
+.ends
+"""
+
+
+def test_netlist_devices_are_counted(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    path = draw(tmp_path / "cell.gds", tie(0, 0, 1, 1))
+    found = figures(path, {"netlist": str(netlist)})
+    assert found["extracted_devices"] == 2
+
+
+@pytest.mark.parametrize("content", [None, NETLIST.replace("TOP", "OTHER"), NETLIST.replace("sg13_lv", "res")])
+def test_netlist_of_another_cell_fails(tmp_path, content):
+    netlist = tmp_path / "cells.spice"
+    if content is not None:
+        netlist.write_text(content)
+    path = draw(tmp_path / "cell.gds", tie(0, 0, 1, 1))
+    with pytest.raises(MeasureError):
+        figures(path, {"netlist": str(netlist)})
+
+
+def test_unknown_option_fails(tmp_path):
+    path = draw(tmp_path / "cell.gds", tie(0, 0, 1, 1))
+    with pytest.raises(MeasureError):
+        figures(path, {"bogus": "1"})
+
+
 def garbled(path):
     path.write_bytes(random.Random(1).randbytes(4096))
     return path
