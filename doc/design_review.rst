@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the specification, the locked limits, the seed paper (Chong and Smith, "A CMOS current comparator with well-controlled hysteresis", sections "Basic principle" and "Silicon implementation") and the kit's model cards. A second review of the plan added R1 to R3, and a review of the first cut added F14 to F19. The table keeps each finding with its failing case, the fix and the run that covers it. Every figure is from the schematic, because no block is drawn yet, and comes from the CI run on a clean clone (``bash .ci/run``, which calls ``make test`` and so ``signoff run`` of ``signoff/lishyst.toml`` and ``signoff/lishyst_review.toml``) unless the row names another run.
+The plan was reviewed before design work by reading it against the specification, the locked limits, the seed paper (Chong and Smith, "A CMOS current comparator with well-controlled hysteresis", sections "Basic principle" and "Silicon implementation") and the kit's model cards. A second review of the plan added R1 to R3, a review of the first cut added F14 to F19, and the drawn bank and core added F20. The table keeps each finding with its failing case, the fix and the run that covers it. Rows F1 to F16 and F19 give figures from the CI run on a clean clone before the bank and core were drawn, so they are from the schematic. Rows F15 to F18 and F20 give figures from the CI run with the bank and core extracted (``bash .ci/run``, which calls ``make test`` and so ``signoff run`` of every configuration), where the row says so, or from the run that the row names.
 
 .. list-table::
    :header-rows: 1
@@ -111,14 +111,19 @@ The plan was reviewed before design work by reading it against the specification
      - The pairs that set the thresholds spanned two cells, so neither could be common-centroid.
      - serious
      - The NMOS copy (ICN) and the PMOS copy (ICP) moved into lishyst_bank beside their diodes, and the core takes their drains (doc/notes/ports.md).
-     - The netlists' port lists, and every locked row again on the schematic. The drawn bank will show the arrays.
+     - The drawn bank holds one NMOS array (dummy, MN0, MN1, MN2, MN3, MN3, MN2, MN1, MN0, dummy) and one PMOS array (dummy, MP2, MP1, MP1, MP2, dummy), and LVS matches it (signoff/lishyst_bank.toml in CI). With the bank and core extracted, the copy errors are 0.52 % (ICN) and 0.78 % (ICP) at fast, and the mismatch rows read 7.9 % and 10.0 % at slow (CI).
    * - F18
      - Power-down read 46 nA at fast against 50 nA before extraction.
      - serious
      - Off devices at the lengths that leak least in this kit (0.13 um NMOS, 0.3 um PMOS), HOLD low in power-down so that CMP and ICN are lifted, and the conveyor's PMOS cut-offs at 2/0.3 (doc/notes/power-down-leakage.md).
-     - supply_powerdown at every corner, 19.4 nA at fast, against the 35 nA aim. Review row crossing_powerdown at the hot crossings.
+     - supply_powerdown at every corner on the extracted bank and core, 19.2 nA at fast (CI), against the 35 nA aim, and 19.2 nA at the worst of the 15 crossings (make crossings). Review row crossing_powerdown at the hot crossings.
    * - F19
      - Some operating points converged only through ngspice's transient fallback.
      - minor
      - None needed for the figures, which come from transients after the state is set. The floating nodes are named with the reason each is harmless (doc/notes/operating-points.md).
      - Every run of the CI configurations gives its figure.
+   * - F20
+     - With the core extracted, ngspice stopped on a timestep too small in the step bench at fast, about 260 ns after the step up.
+     - serious
+     - Every configuration sets trtol to 1, which takes shorter time steps. Runs with the extracted coupling capacitors tied to VSS, or with the schematic devices and the extracted capacitors, finished, so no single element was to blame (doc/notes/core-layout.md).
+     - step at fast on the extracted bank and core, 267.6 and 250.2 ns (CI), and every bench at the 15 crossings (make crossings).

@@ -2,7 +2,7 @@
 
 lishyst is the data slicer of a duty-cycled wake-up radio, built as a hard macro on IHP SG13G2 with sg13_lv MOS devices only. It compares a bidirectional input current with two thresholds, +Iref and -Iref, that only the reference current sets. It resolves within 300 ns, draws under 12 uA from 1.2 V, powers down between listen windows and wakes with its output low. The technique follows Chong and Smith, "A CMOS current comparator with well-controlled hysteresis" (sections "Basic principle" and "Silicon implementation"): copies of Iref are steered into a high-impedance comparison node through a switch pair that the output drives, so the loop regenerates with Ith+ = |Ith-| = Iref.
 
-Every block is a transistor netlist. Nothing is drawn yet, so every figure below comes from the schematic.
+Every block is a transistor netlist. The mirror bank and the comparator core are drawn in Magic and extracted (capacitance only), and every locked row simulates their extracted netlists. The conveyor and the output block are simulated from their schematics.
 
 ## Block diagram
 
@@ -45,78 +45,107 @@ The conveyor has no TIMER port and the output block takes PG and PC in its place
 
 ## Results
 
-Every figure is from the schematic with the kit's corner models and junction areas. The locked rows come from one CI run on a clean clone (`bash .ci/run`, which calls `make test` and so `signoff run signoff/lishyst.toml` and `signoff run signoff/lishyst_review.toml`). The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 85 C), with Iref = 1 uA unless a row says otherwise. The figure is the worst over the row's corners, and the margin is what is left against the limit.
+The locked rows come from `signoff run signoff/lishyst.toml` with the bank and core extracted and the conveyor and output block from their schematics (run "CI" below). The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 85 C), with Iref = 1 uA unless a row says otherwise. The figure is the worst over the row's corners, and the margin is what is left against the limit.
 
-| row | limit | figure | where | margin |
-|---|---|---|---|---|
-| bits of a 16-bit +/-2 uA pattern captured by the flop | 16 | 16 | tt, slow, fast | |
-| Ith+ error at Iref 0.5, 1, 4 uA | within 3 % | 2.12 % | tt, 4 uA | 0.88 % |
-| Ith- error at Iref 0.5, 1, 4 uA | within 3 % | 1.06 % | tt, 1 uA | 1.94 % |
-| Ith+ error, mean +/- 3 sigma of 30 mismatch samples | within 12 % | 8.29 % | fast | 3.71 % |
-| Ith- error, mean +/- 3 sigma of 30 mismatch samples | within 12 % | 10.14 % | slow | 1.86 % |
-| largest ramp lag | 0.5 % of Iref | 0.30 % | tt, 0.5 uA | 0.20 % |
-| step -2 to +2 uA, input edge to OUT at VDD/2 | 300 ns | 274 ns | fast | 26 ns |
-| step +2 to -2 uA | 300 ns | 258 ns | fast | 42 ns |
-| active supply current, including IREF | 12 uA | 10.0 uA | tt, OUT low | 2.0 uA |
-| power-down supply current, reference off | 50 nA | 19.4 nA | fast | 30.6 nA |
-| highest OUT after release at 0.8 uA | 10 % of VDD | 0.010 % | fast | |
-| release to OUT rising at 1.2 uA | 2 us | 1.59 us | slow | 0.41 us |
-| OUT rising edges after release at 1.2 uA | 1 | 1 | every corner | |
-| model step error against the transistors | 20 % | not built | pending | |
+| run | what was run |
+|---|---|
+| CI | `bash .ci/run` on a clean clone, which calls `make test`: both layouts built, then `signoff run` on signoff/lishyst.toml, signoff/lishyst_bank.toml, signoff/lishyst_core.toml and signoff/lishyst_review.toml |
+| crossings | `make crossings`, recorded in doc/runs/crossings.txt |
 
-The step reads 246/233 ns at tt and 212/219 ns at slow (rise/fall). The stretch rows are missed: the step takes 274 ns against 150 ns, and the mismatch error is 8.3 % and 10.1 % against 6 %. Both stand in signoff/pending.
+| row | limit | figure | where | margin | netlists | run |
+|---|---|---|---|---|---|---|
+| bits of a 16-bit +/-2 uA pattern captured by the flop | 16 | 16 | tt, slow, fast | | extracted bank and core | CI |
+| Ith+ error at Iref 0.5, 1, 4 uA | within 3 % | 2.11 % | tt, 4 uA | 0.89 % | extracted bank and core | CI |
+| Ith- error at Iref 0.5, 1, 4 uA | within 3 % | 1.24 % | tt, 1 uA | 1.76 % | extracted bank and core | CI |
+| Ith+ error, mean +/- 3 sigma of 30 mismatch samples | within 12 % | 7.87 % | slow | 4.13 % | extracted bank and core | CI |
+| Ith- error, mean +/- 3 sigma of 30 mismatch samples | within 12 % | 10.01 % | slow | 1.99 % | extracted bank and core | CI |
+| largest ramp lag | 0.5 % of Iref | 0.32 % | tt, 0.5 uA | 0.18 % | extracted bank and core | CI |
+| step -2 to +2 uA, input edge to OUT at VDD/2 | 300 ns | 267.6 ns | fast | 32.4 ns | extracted bank and core | CI |
+| step +2 to -2 uA | 300 ns | 250.2 ns | fast | 49.8 ns | extracted bank and core | CI |
+| active supply current, including IREF | 12 uA | 9.89 uA | tt, OUT low | 2.11 uA | extracted bank and core | CI |
+| power-down supply current, reference off | 50 nA | 19.2 nA | fast | 30.8 nA | extracted bank and core | CI |
+| highest OUT after release at 0.8 uA | 10 % of VDD | 0.013 % | fast | | extracted bank and core | CI |
+| release to OUT rising at 1.2 uA | 2 us | 1.63 us | slow | 0.37 us | extracted bank and core | CI |
+| OUT rising edges after release at 1.2 uA | 1 | 1 | every corner | | extracted bank and core | CI |
+| model step error against the transistors | 20 % | not built | pending | | | |
 
-The project's own configuration, signoff/lishyst_review.toml, holds the cases from the design reviews at the three corners, at the skewed process corners sf and fs (1.2 V, 27 C), and at six crossings where a margin was thinnest (fs at 1.08 V and -20 C, fs at 1.08 V and 85 C, fs at 1.32 V and 85 C, sf at 1.32 V and 85 C, ss at 1.08 V and 85 C, and ff at 1.32 V and 85 C with the passives at wcs). A row without a corner list holds at all eleven.
+The step reads 238/225 ns at tt and 205/210 ns at slow (rise/fall). The stretch rows are missed: the step takes 268 ns against 150 ns, and the mismatch error is 7.9 % and 10.0 % against 6 %. Both stand in signoff/pending.
+
+The project's own configuration, signoff/lishyst_review.toml, holds the cases from the design reviews at the three corners, at the skewed process corners sf and fs (1.2 V, 27 C), and at six crossings where a margin was thinnest (fs at 1.08 V and -20 C, fs at 1.08 V and 85 C, fs at 1.32 V and 85 C, sf at 1.32 V and 85 C, ss at 1.08 V and 85 C, and ff at 1.32 V and 85 C with the passives at wcs). A row without a corner list holds at all eleven. Every figure in this table comes from the CI run, with the bank and core extracted.
 
 | review row | limit | figure | where |
 |---|---|---|---|
-| CMP trip to the nearer window edge | at least 0.1 V | 0.077 V, missed (pending) | fs, 1.08 V, 85 C |
-| the same at tt, slow, fast, sf and fs | at least 0.1 V | 0.101 V | fs |
-| the same at Iref = 4 uA | at least 0.1 V | 0.126 V | tt |
-| power-down current with +2 uA at IN | 50 nA | 18.2 nA | fast |
+| CMP trip to the nearer window edge | at least 0.1 V | 0.078 V, missed (pending) | fs, 1.08 V, 85 C |
+| the same at Iref = 4 uA | at least 0.1 V | 0.107 V | tt |
+| power-down current with +2 uA at IN | 50 nA | 18.0 nA | fast |
 | lowest IN voltage in power-down at -2 uA | above -0.3 V | -0.218 V | slow |
-| highest OUT after a 100 ns power-down | 10 % of VDD | 0.011 % | fs, 1.32 V, 85 C |
-| Ith+ and Ith- error, mean +/- 3 sigma of 30 samples | within 12 % | 8.2 % and 9.4 % | sf and fs |
-| step at sf and fs, rise and fall | 300 ns | 260 and 238 ns | sf and fs |
-| step at the six crossings, rise and fall | 300 ns | 296 and 265 ns | sf at 1.32 V and 85 C, fs at 1.32 V and 85 C |
-| power-down current at the hot crossings | 50 nA | 19.4 nA | ff at 1.32 V and 85 C, passives wcs |
-| wake-up at sf and fs | 2 us, OUT low at 0.8 uA | 1.48 us, 0.011 % | sf, fs |
+| highest OUT after a 100 ns power-down | 10 % of VDD | 0.013 % | fs, 1.32 V, 85 C |
+| Ith+ and Ith- error, mean +/- 3 sigma of 30 samples | within 12 % | 7.8 % and 9.3 % | sf and fs |
+| step at sf and fs, rise and fall | 300 ns | 253 and 229 ns | sf and fs |
+| step at the six crossings, rise and fall | 300 ns | 290 and 257 ns | sf at 1.32 V and 85 C, fs at 1.32 V and 85 C |
+| power-down current at the hot crossings | 50 nA | 19.2 nA | ff at 1.32 V and 85 C, passives wcs |
+| wake-up at sf and fs | 2 us, OUT low at 0.8 uA | 1.51 us, 0.013 % | sf, fs |
 
-The review figures come from the same CI run, in which one run (the 2 uA wake-up at tt) stopped on a timestep too small and gave no figure. The review configuration now sets trtol to 1 for that reason, and was run again alone on a clean clone (`signoff run signoff/lishyst_review.toml`). That CI run took about 13 minutes on 8 cores.
+Each drawn cell has its own configuration of kind analog at tt, slow and fast, where DRC and LVS run and one row holds that block alone. The rule rows come from the project's own measurement of the drawn GDS (measure/rules.py): the largest distance from an N+ area outside an NWell to a substrate tie (the kit's LU.b, 20 um), and the smallest space beside wide metal over its parallel run as a multiple of the kit's rule (M1.e, M1.f, Mn.e, Mn.f, TM2.bR).
 
-The crossings of the specification's ranges were run outside CI with `make crossings`. The recorded run in doc/runs/crossings.txt was made on the first cut with the threshold copies moved into the bank, before the power-down, mismatch and bank changes, so its figures are those of that circuit (schematic, without mismatch). Every row held there except the trip margin at three fs crossings. The run on the final netlists was started and not completed in this session, and signoff/pending lists it. The review configuration repeats the six crossings where margins were thinnest on the final netlists in every CI run.
+| cell row | limit | figure | where | run |
+|---|---|---|---|---|
+| bank: ICN copy error, ICN held at 0.55 V | within 3 % | 0.52 % | fast | CI |
+| bank: ICP copy error, ICP held at 0.55 V | within 3 % | 0.78 % | fast | CI |
+| core: net +/-1 uA step into CMP to BUF at VDD/2 | 120 ns | 78.3 ns | fast | CI |
+| bank: largest distance from N+ to a substrate tie | 20 um | 16.4 um | layout | CI |
+| core: the same | 20 um | 4.5 um | layout | CI |
+| bank: smallest space beside wide metal against its rule | at least 1 | 1.11 (Metal1, 0.245 um against 0.22 um) | layout | CI |
+| core: the same | at least 1 | 2.71 (Metal2, 0.65 um against 0.24 um) | layout | CI |
+
+The crossings of the specification's ranges were run with `make crossings` on the extracted bank and core, and doc/runs/crossings.txt records that run. Every row holds at all 15 crossings except the trip margin at three fs crossings (0.078, 0.095 and 0.092 V against 0.1 V). The slowest step is 290 ns rising at sf, 1.32 V, 85 C, and the largest power-down current is 19.2 nA at ff, 1.32 V, 85 C with the passives at wcs.
 
 | crossing | Ith+, Ith- error, % | step rise, fall, ns | trip margin, V | power-down, nA | wake-up at 1.2 uA, us |
 |---|---|---|---|---|---|
-| ss, 1.08 V, -20 C | 0.41, 1.84 | 203, 213 | 0.109 | 0.2 | 1.40 |
-| ss, 1.08 V, -20 C, passives bcs | 0.41, 1.84 | 203, 213 | 0.109 | 0.2 | 1.38 |
-| ss, 1.08 V, 85 C | 1.16, 1.86 | 268, 254 | 0.167 | 1.6 | 1.33 |
-| ss, 1.32 V, -20 C | 0.56, 1.71 | 224, 217 | 0.281 | 0.8 | 1.38 |
-| ff, 1.08 V, 85 C | 2.05, -0.53 | 268, 252 | 0.104 | 31.2 | 0.99 |
-| ff, 1.08 V, -20 C | 0.69, 1.69 | 209, 208 | 0.144 | 3.3 | 1.13 |
-| ff, 1.32 V, 85 C, passives wcs | 2.27, -1.67 | 269, 253 | 0.117 | 46.1 | 1.00 |
-| sf, 1.08 V, -20 C | 0.64, 1.63 | 218, 204 | 0.205 | 0.6 | 1.29 |
-| sf, 1.08 V, 85 C | 1.43, 1.27 | 281, 245 | 0.111 | 8.2 | 1.23 |
-| sf, 1.32 V, -20 C | 0.76, 1.35 | 236, 210 | 0.207 | 1.7 | 1.26 |
-| sf, 1.32 V, 85 C | 1.55, 0.90 | 290, 246 | 0.124 | 11.5 | 1.21 |
-| fs, 1.08 V, -20 C | 0.47, 1.92 | 196, 215 | 0.092 | 1.5 | 1.23 |
-| fs, 1.08 V, 85 C | 1.34, 1.11 | 258, 260 | 0.080 | 9.1 | 1.12 |
-| fs, 1.32 V, -20 C | 0.65, 1.81 | 209, 221 | 0.133 | 4.4 | 1.20 |
-| fs, 1.32 V, 85 C | 1.58, 0.35 | 263, 261 | 0.092 | 15.8 | 1.11 |
+| ss, 1.08 V, -20 C | 1.10, 1.24 | 205, 210 | 0.112 | 0.2 | 1.63 |
+| ss, 1.08 V, -20 C, passives bcs | 1.10, 1.24 | 205, 210 | 0.112 | 0.2 | 1.60 |
+| ss, 1.08 V, 85 C | 1.85, 1.32 | 269, 252 | 0.171 | 1.0 | 1.59 |
+| ss, 1.32 V, -20 C | 1.23, 0.92 | 226, 212 | 0.275 | 0.2 | 1.60 |
+| ff, 1.08 V, 85 C | 2.46, -0.56 | 266, 250 | 0.103 | 16.8 | 1.12 |
+| ff, 1.08 V, -20 C | 1.47, 1.20 | 207, 203 | 0.142 | 0.7 | 1.35 |
+| ff, 1.32 V, 85 C, passives wcs | 2.63, -1.59 | 268, 250 | 0.116 | 19.2 | 1.15 |
+| sf, 1.08 V, -20 C | 1.39, 0.97 | 220, 203 | 0.196 | 0.3 | 1.52 |
+| sf, 1.08 V, 85 C | 2.15, 0.74 | 282, 244 | 0.117 | 4.3 | 1.47 |
+| sf, 1.32 V, -20 C | 1.49, 0.55 | 238, 206 | 0.196 | 0.5 | 1.49 |
+| sf, 1.32 V, 85 C | 2.24, 0.30 | 290, 245 | 0.128 | 5.0 | 1.44 |
+| fs, 1.08 V, -20 C | 1.23, 1.39 | 194, 209 | 0.095 | 0.2 | 1.46 |
+| fs, 1.08 V, 85 C | 1.95, 0.76 | 257, 256 | 0.078 | 5.7 | 1.34 |
+| fs, 1.32 V, -20 C | 1.38, 1.22 | 206, 213 | 0.130 | 0.6 | 1.42 |
+| fs, 1.32 V, 85 C | 2.15, 0.00 | 260, 257 | 0.092 | 6.8 | 1.32 |
 
-Two of the project's own aims for margin before extraction are recorded here. Power-down is within 35 nA at every corner and crossing. The step misses 250 ns at fast and at the hot crossings, with 296 ns at sf, 1.32 V, 85 C the slowest. Clamps referenced to a replica of the trip met it at tt, slow and fast and lifted the trip margin at the skewed crossings, but ngspice could not simulate them at every corner, so they were taken out (doc/notes/step-response.md). The step aim and the trip margin at three fs crossings stand in signoff/pending.
+Two of the project's own aims for margin are recorded here. Power-down is within 35 nA at every corner and crossing. The step misses 250 ns at fast and at seven hot crossings. Clamps referenced to a replica of the trip met it on the schematic and lifted the trip margin at the skewed crossings, but ngspice could not simulate them at every corner, so they were taken out (doc/notes/step-response.md). The step aim and the trip margin at three fs crossings stand in signoff/pending.
 
-doc/design_review.rst lists every review finding with the run that covers it. doc/notes/ keeps each design failure met so far with its cause and fix, and doc/runs/ keeps the recorded review runs.
+doc/design_review.rst lists every review finding with the run that covers it. doc/notes/ keeps each design failure met so far with its cause and fix, and doc/runs/ keeps the recorded runs.
+
+## Layout
+
+The mirror bank and the comparator core are drawn by one Magic script each (layout/lishyst_bank.tcl, layout/lishyst_core.tcl). Each script places the kit's device generators, the common-centroid arrays with dummies at their ends, the guard rings and substrate ties, and wires them at fixed coordinates. `make layout` writes the cells to build/layout, and `make views` draws the PNG views below from the GDS (doc/draw_cell.py). No GDS, .mag or extracted netlist is committed.
+
+| cell | size | area | wiring | DRC, LVS |
+|---|---|---|---|---|
+| lishyst_bank | 33.9 x 139.1 um | 4709 um2 | 301 fF | zero errors, match (CI) |
+| lishyst_core | 46.3 x 23.1 um | 1070 um2 | 73 fF | zero errors, match (CI) |
+
+The bank holds one NMOS array (dummy, MN0, MN1, MN2, MN3, MN3, MN2, MN1, MN0, dummy, in 2.25/15 fingers and MN3 in 0.75/10) and one PMOS array (dummy, MP2, MP1, MP1, MP2, dummy, in 2/4 fingers), so the ICN and ICP copies share a centroid with the diodes that they copy. In the core the switch pair and the steering pair stand in two columns with each PMOS above its NMOS, ICN and ICP run on tracks mirrored about CMP, and CMP is one Metal3 track of 12.5 um (9.6 fF extracted, against the 15 fF estimate of the schematic). doc/notes/bank-layout.md and doc/notes/core-layout.md give the rules that were met on the way.
+
+| lishyst_bank | lishyst_core |
+|---|---|
+| ![lishyst_bank](doc/lishyst_bank.png) | ![lishyst_core](doc/lishyst_core.png) |
 
 ## Running it
 
-You need a machine with ngspice, the IHP SG13G2 kit under PDK_ROOT and the sign-off command `signoff`, which the project relies on and does not contain. `signoff` judges every row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+You need a machine with ngspice, Magic, the klayout Python module, the IHP SG13G2 kit under PDK_ROOT and the sign-off command `signoff`, which the project relies on and does not contain. `signoff` judges every row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Two commands do all the set-up and the work:
 
 ```
 make          # the whole slicer at typical: the function bench at tt, which prints bits_right
-make test     # installs pytest, runs the measurement tests, signoff run on both configurations, and prints signoff/pending
+make test     # installs pytest, runs the measurement tests, builds both layouts, runs signoff on all four configurations, and prints signoff/pending
 ```
 
 CI runs `bash .ci/run`, which installs its Debian packages and then calls `make test`. A whole run takes about 13 minutes on 8 cores, most of it the 30 mismatch samples at five corners.
@@ -125,15 +154,16 @@ While you design, run one bench at one corner, for example `signoff sim signoff/
 
 ## Status
 
-The macro is not signed off. `signoff run signoff/lishyst.toml` ends in SIGNOFF OPEN, and signoff/pending lists what is still open: the real-number model and its step-error row, the drawn core and bank, the mirror-ratio and cascode-bias faults, the project's own rule checks on the layouts, the datasheet, and the missed stretch rows and step aim. The wake-hold fault (tests/faults/wake_hold_latch.patch) is planted and caught.
+The macro is not signed off. `signoff run signoff/lishyst.toml` ends in SIGNOFF OPEN, and signoff/lishyst_bank.toml and signoff/lishyst_core.toml end in SIGNOFF PASS. signoff/pending lists what is still open: the real-number model and its step-error row, the mirror-ratio fault that needs it, the datasheet, the missed stretch rows, the step aim, and the trip margin at three fs crossings. The wake-hold fault (tests/faults/wake_hold_latch.patch) and the cascode-bias fault in the bank's layout (tests/faults/cascode_bias.patch, which LVS fails) are planted and caught.
 
 ## Files
 
 | path | contents |
 |---|---|
 | netlist/ | one hand-written SPICE subcircuit per block, and the top level |
+| layout/ | the Magic scripts of the drawn bank and core |
 | benches/ | plain ngspice decks, one per bench, and the crossings configuration |
-| measure/ | the measurements that the benches' post commands run on the written waveforms |
-| tests/ | pytest tests of the measurements on synthetic waveforms, and the planted faults under tests/faults/ |
+| measure/ | the measurements that the benches' post commands run on the written waveforms, and the rule measurement of the drawn GDS |
+| tests/ | pytest tests of the measurements on synthetic waveforms and drawn test layouts, and the planted faults under tests/faults/ |
 | signoff/ | the locked limits, the project's configurations and the pending list |
-| doc/ | design review, design notes and recorded runs |
+| doc/ | design review, design notes, recorded runs, and the layout views with their script |
