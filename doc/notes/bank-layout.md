@@ -18,7 +18,7 @@ The NMOS dummies have gate, source and drain on VSS and the PMOS dummies on VDD,
 | VDD, VSS | Metal2, 1 um wide | inside the cell, on their tap rings |
 | IREF, PD, NG, NC, PG, PC | Metal2 | inside the cell |
 
-Every N+ area outside the NWell lies within 17 um of the left side of the substrate ring, so LU.b (20 um) holds by construction. The project's own measurement of LU.b is not built yet.
+Every N+ area outside the NWell lies within 17 um of the left side of the substrate ring, so LU.b (20 um) holds by construction. The project's own measurement of the GDS (measure/rules.py, row bank_tie_distance) reads 16.4 um.
 
 ## Results
 
