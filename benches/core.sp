@@ -20,7 +20,7 @@ Iicn icn 0 {iref}
 Iicp 0 icp {iref}
 
 * inv1 and inv2 of the output block, with REL as the inverse of HOLD
-XMP1A sw buf vdd vdd sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP1A sw buf vdd vdd sg13_lv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMP1B sw rel vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMN1A sw buf m1 0 sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMN1B m1 rel 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -179,17 +179,17 @@ place XMNS  nmos 2    0.5  bottom 8.0
 place XMNF  nmos 4    1    top    11.0
 place_bare XMNH  nmos 0.3  0.13 bottom 14.0
 place XMNCL nmos 0.5  2    bottom 17.8
-place_bare XMNCM nmos 0.15 6    bottom 24.0
-place XMNFB nmos 1.5  10   bottom 34.5
-place XMNFX nmos 1    0.13 bottom 42.0
-place_bare XMndi nmos 0.15 0.13 bottom 45.0
+place_bare XMNCM nmos 0.15 12   bottom 27.0
+place XMNFB nmos 1.5  10   bottom 40.5
+place XMNFX nmos 1    0.13 bottom 48.0
+place_bare XMndi nmos 0.15 0.13 bottom 51.0
 
 # Place the PMOS row
 # The switch and steering PMOS stand exactly over their NMOS partners, so the two decisions see mirrored wiring.
 place_bare XMNTX pmos 0.5  0.13 top 1.0
 place XMPT  pmos 8    0.5  top 5.0
 place XMPS  pmos 8    0.5  top 8.0
-place XMPCL pmos 1    4    top 12.5
+place XMPCL pmos 0.6  4    top 12.5
 place XMPCX pmos 2    0.3  top 17.6
 place XMPF  pmos 4    1    top 23.0
 place XMPFB pmos 2    4    top 30.4
@@ -204,7 +204,7 @@ rect nwell 27.24 [expr {$rowP - 0.31}] 38.81 [expr {$rowP + 9.8}]
 # Run the supply rails just outside the ring edges that face the middle channel
 set railN [expr {$rowN + 0.2}]
 set railP [expr {$rowP - 0.2}]
-rect metal1 3.7 [expr {$railN - 0.15}] 46.1 [expr {$railN + 0.15}]
+rect metal1 3.7 [expr {$railN - 0.15}] 52.1 [expr {$railN + 0.15}]
 rect metal1 -0.1 [expr {$railP - 0.15}] 19.7 [expr {$railP + 0.15}]
 rect metal1 26.6 [expr {$railP - 0.15}] 39.1 [expr {$railP + 0.15}]
 foreach name {XMNT XMNS XMNF XMNCL XMNFB XMNFX} {ears $name $railN}

@@ -25,9 +25,11 @@ XMPT VSS SWB ICP VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.
 * The NMOS clamps are cut during the hold, where they would fight the hold clamp.
 * In power-down HOLD is low, and the PG-gated clamp lifts CMP toward VDD.
 XMNCL cl NC CMP VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMNCM cl PG CMP VSS sg13_lv_nmos w=0.15u l=6u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* 12 um long, so its leakage at fs and 85 C sets the window's lower edge 0.1 V below the trip
+XMNCM cl PG CMP VSS sg13_lv_nmos w=0.15u l=12u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMPCX cl HOLD VDD VDD sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPCL VSS PC CMP VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 0.6 um wide, so its leakage at 4 uA Iref sets the window's upper edge 0.1 V above the trip
+XMPCL VSS PC CMP VDD sg13_lv_pmos w=0.6u l=4u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * hold clamp
 * Minimum length, because it is off in power-down, with CMP lifted, and while the slicer runs.

@@ -3,9 +3,11 @@
 .subckt lishyst_output VDD VSS PD BUF SW SWB HOLD OUT PG PC
 
 * inv1, gated by the released hold
-* the strong long PMOS and weak long NMOS put the trip near 0.65 VDD, so CMP trips inside its window at every corner
+* the strong PMOS and weak long NMOS put the trip near 0.65 VDD, so CMP trips inside its window at every corner
+* The PMOS is 6/0.5 rather than 8/1, because BUF rises on the follower's half-unit source and its gate area
+* sets that edge. The higher W/L also lifts the trip toward the middle of the window at fs.
 * the 0.15/4 NMOS also limits the current drawn while BUF rests near 0.5 V in the low state
-XMP1A SW BUF VDD VDD sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP1A SW BUF VDD VDD sg13_lv_pmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XMP1B SW REL VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMN1A SW BUF m1 VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMN1B m1 REL VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -15,17 +15,17 @@ The view (doc/lishyst_core.png) is drawn by doc/draw_cell.py, as is the bank's.
 
 ## Results
 
-DRC has zero errors and LVS matches, from `signoff run signoff/lishyst_core.toml -j 2 --out build/signoff/core_run3`, which ends SIGNOFF PASS. The capacitances below are read from the netlist that this run extracted (capacitance only).
+DRC has zero errors and LVS matches, from `signoff run signoff/lishyst_core.toml -j 2 --out build/signoff/core_run4`, which ends SIGNOFF PASS. The capacitances below are read from the netlist that this run extracted (capacitance only).
 
 | figure | value |
 |---|---|
-| lishyst_core.area_um2 | 1070.1 um2 |
-| lishyst_core.wiring_fF, every net | 73.3 fF |
-| CMP, to every other net | 9.6 fF (the schematic estimate was 15 fF) |
+| lishyst_core.area_um2 | 1208.7 um2 |
+| lishyst_core.wiring_fF, every net | 75.4 fF |
+| CMP, to every other net | 9.5 fF (the schematic estimate was 15 fF) |
 | ICN | 2.6 fF |
 | ICP | 5.9 fF |
-| f1 | 7.5 fF |
-| BUF | 4.0 fF |
+| f1 | 8.3 fF |
+| BUF | 3.9 fF |
 
 Most of CMP's capacitance is to VSS (4.5 fF) and VDD (2.0 fF), and 1.0 fF is to ICP, between the strips of XMPS. ICP carries more than ICN because the 8 um PMOS have the longer strips, so the two decisions see mirrored wiring but not equal loads.
 
@@ -39,7 +39,8 @@ The bound is 120 ns, the share of the step budget that the architecture gives to
 |---|---|---|---|
 | schematic with the 15 fF estimate on CMP (`signoff sim signoff/lishyst_core.toml core --corner tt,slow,fast --schematic`, before the wire loads were removed) | 45.4, 77.2 | 24.5, 67.0 | 66.4, 87.3 |
 | schematic without wire loads (same command) | 40.4, 64.1 | 19.0, 53.5 | 62.2, 75.1 |
-| extracted (core_run3 above) | 42.9, 68.3 | 21.8, 59.0 | 65.5, 78.3 |
+| extracted (core_run3, XMP1A at 8/1 in the bench) | 42.9, 68.3 | 21.8, 59.0 | 65.5, 78.3 |
+| extracted (core_run4 above, XMP1A at 6/0.5) | 26.9, 69.4 | 15.4, 61.9 | 36.8, 78.8 |
 
 ## Slicer benches on the extracted core
 

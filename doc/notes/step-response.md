@@ -25,3 +25,7 @@ Two attempts hung the clamps from a replica of the trip. TRIP was the output of 
 Both met the 250 ns aim at tt, slow and fast, and raised the smallest CMP trip margin over the crossings to 0.115 V. Both were taken out, because ngspice stopped on a timestep too small in the wake-up and short power-down runs at corners that changed with every small change to the netlist or the options (slow with the hold clamp at 0.3/0.13, sf at 1.32 V and -20 C with the switch at 4/0.5, fast and sf in the short power-down run, sf at 1.32 V and 85 C with trtol 3, ff with the passives at wcs at a 2 uA wake-up with trtol 1). The nodes that the diodes' nA biases left nearly undriven are the likely cause. A run that stops gives no figure, so the design could not be signed off with them. The power-down operating point at slow also failed until rshunt was set. A replica of the trip with bias currents near a tenth of Iref would keep the same idea without the undriven nodes, and is the next attempt.
 
 The project's aim of 250 ns is therefore missed at fast (274 ns) and at most crossings, and the 300 ns limit holds with 4 ns to spare at sf, 1.32 V, 85 C. The review configuration keeps that crossing as a row.
+
+## inv1 with a short PMOS
+
+BUF rises on the PMOS follower's half-unit source, and inv1's PMOS gate is most of its load. With XMP1A at 6/0.5 in place of 8/1, the rise at sf, 1.32 V, 85 C fell from 290.2 to 280.2 ns with the bank and core extracted, while XMNCM at 0.15/12 and XMPCL at 0.6/4 were made weaker for the trip margin (see the note on the CMP trip). The slowest fall is 257.1 ns at fs, 1.32 V, 85 C, against 256.5 ns before. Both figures are from `make crossings`.
