@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the specification, the locked limits, the seed paper (Chong and Smith, "A CMOS current comparator with well-controlled hysteresis", sections "Basic principle" and "Silicon implementation") and the kit's model cards. A second review of the plan added R1 to R3, a review of the first cut added F14 to F19, and the drawn bank and core added F20. The table keeps each finding with its failing case, the fix and the run that covers it. Rows F1 to F16 and F19 give figures from the CI run on a clean clone before the bank and core were drawn, so they are from the schematic. Rows F15 to F18 and F20 give figures from the CI run with the bank and core extracted (``bash .ci/run``, which calls ``make test`` and so ``signoff run`` of every configuration), where the row says so, or from the run that the row names.
+The plan was reviewed before design work by reading it against the specification, the locked limits, the seed paper (Chong and Smith, "A CMOS current comparator with well-controlled hysteresis", sections "Basic principle" and "Silicon implementation") and the kit's model cards. A second review of the plan added R1 to R3, a review of the first cut added F14 to F19, and the drawn bank and core added F20. The table keeps each finding with its failing case, the fix and the run that covers it. Rows F1 to F14 and F19 give figures from the CI run on a clean clone before the bank and core were drawn, so they are from the schematic. Rows F2 and F15 to F20 give figures from the CI run with the bank and core extracted (``bash .ci/run``, which calls ``make test`` and so ``signoff run`` of every configuration), where the row says so, or from the run that the row names.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed before design work by reading it against the specification
      - The CMP trip leaves the CMP window over the corners. The first cut tripped at 0.35 V at slow, below the window.
      - serious
      - Two-follower buffer (NMOS then PMOS, 4/1 each) into an inv1 of 8/1 PMOS and 0.15/4 NMOS. CMP clamps are long and narrow so that they stay out of the window.
-     - Review rows trip_margin (tt, slow, fast, sf, fs and six crossings) and trip_margin_4ua, bench trip_window; make target ``trip-window``. Missed at three fs crossings (see F15).
+     - Review rows trip_margin (tt, slow, fast, sf, fs and six crossings) and trip_margin_4ua, bench trip_window; make target ``trip-window``. Met at every corner and crossing since F15, thinnest 0.103 V at fs, 1.08 V, -20 C.
    * - F3
      - A half-rate reference ramp reads only 29 % of the lag.
      - serious
@@ -100,13 +100,13 @@ The plan was reviewed before design work by reading it against the specification
    * - F15
      - The CMP trip sat 0.092 V inside its window at fs, 1.08 V, -20 C and fs, 1.32 V, 85 C, and 0.080 V at fs, 1.08 V, 85 C.
      - minor
-     - Not fixed. Clamps hung from a replica of the trip reached 0.115 V at every crossing but made ngspice stop on a timestep too small at changing corners, and were taken out (doc/notes/cmp-trip.md, doc/notes/step-response.md).
-     - Review row trip_margin at the three crossings: 0.077, 0.094 and 0.089 V (``signoff sim signoff/lishyst_review.toml trip_window``), listed in signoff/pending.
+     - Clamps hung from a replica of the trip reached 0.115 V at every crossing but made ngspice stop on a timestep too small at changing corners, and were taken out. The third attempt resized inv1's PMOS (8/1 to 6/0.5), XMNCM (0.15/6 to 0.15/12) and XMPCL (1/4 to 0.6/4), which lifts the trip and lowers the clamp edge at fs (doc/notes/cmp-trip.md).
+     - Review row trip_margin at eleven corners, 0.103 V at fs, 1.08 V, -20 C, and trip_margin_4ua, 0.111 V at tt (CI, bank and core extracted). All 15 crossings hold 0.103 V or more (make crossings).
    * - F16
      - The step took 267 ns at fast and 287 ns at sf, 1.32 V, 85 C, because CMP slewed 0.74 V from a clamp level that did not follow the trip.
      - serious
      - Not fixed. Two attempts with clamps referenced to a replica of the trip met the 250 ns aim at tt, slow and fast, but could not be simulated at every corner and were taken out (doc/notes/step-response.md).
-     - step rows at tt, slow and fast (274 ns rise at fast), review rows crossing_step_up and _down (296 ns rise at sf, 1.32 V, 85 C), and the stretch rows step_up_aim and step_down_aim against 250 ns, missed and listed in signoff/pending.
+     - step rows at tt, slow and fast (268.0 ns rise at fast, CI, bank and core extracted), review rows crossing_step_up and _down (280.2 ns rise at sf, 1.32 V, 85 C), and the stretch rows step_up_aim and step_down_aim against 250 ns, missed and listed in signoff/pending.
    * - F17
      - The pairs that set the thresholds spanned two cells, so neither could be common-centroid.
      - serious
@@ -126,4 +126,4 @@ The plan was reviewed before design work by reading it against the specification
      - With the core extracted, ngspice stopped on a timestep too small in the step bench at fast, about 260 ns after the step up.
      - serious
      - Every configuration sets trtol to 1, which takes shorter time steps. Runs with the extracted coupling capacitors tied to VSS, or with the schematic devices and the extracted capacitors, finished, so no single element was to blame (doc/notes/core-layout.md).
-     - step at fast on the extracted bank and core, 267.6 and 250.2 ns (CI), and every bench at the 15 crossings (make crossings).
+     - step at fast on the extracted bank and core, 268.0 and 250.7 ns (CI), and every bench at the 15 crossings (make crossings).

@@ -55,36 +55,36 @@ The locked rows come from `signoff run signoff/lishyst.toml` with the bank and c
 | row | limit | figure | where | margin | netlists | run |
 |---|---|---|---|---|---|---|
 | bits of a 16-bit +/-2 uA pattern captured by the flop | 16 | 16 | tt, slow, fast | | extracted bank and core | CI |
-| Ith+ error at Iref 0.5, 1, 4 uA | within 3 % | 2.11 % | tt, 4 uA | 0.89 % | extracted bank and core | CI |
-| Ith- error at Iref 0.5, 1, 4 uA | within 3 % | 1.24 % | tt, 1 uA | 1.76 % | extracted bank and core | CI |
+| Ith+ error at Iref 0.5, 1, 4 uA | within 3 % | 2.13 % | tt, 4 uA | 0.87 % | extracted bank and core | CI |
+| Ith- error at Iref 0.5, 1, 4 uA | within 3 % | 1.22 % | tt, 1 uA | 1.78 % | extracted bank and core | CI |
 | Ith+ error, mean +/- 3 sigma of 30 mismatch samples | within 12 % | 7.87 % | slow | 4.13 % | extracted bank and core | CI |
 | Ith- error, mean +/- 3 sigma of 30 mismatch samples | within 12 % | 10.01 % | slow | 1.99 % | extracted bank and core | CI |
-| largest ramp lag | 0.5 % of Iref | 0.32 % | tt, 0.5 uA | 0.18 % | extracted bank and core | CI |
-| step -2 to +2 uA, input edge to OUT at VDD/2 | 300 ns | 267.6 ns | fast | 32.4 ns | extracted bank and core | CI |
-| step +2 to -2 uA | 300 ns | 250.2 ns | fast | 49.8 ns | extracted bank and core | CI |
-| active supply current, including IREF | 12 uA | 9.89 uA | tt, OUT low | 2.11 uA | extracted bank and core | CI |
+| largest ramp lag | 0.5 % of Iref | 0.35 % | tt, 1 uA | 0.15 % | extracted bank and core | CI |
+| step -2 to +2 uA, input edge to OUT at VDD/2 | 300 ns | 268.0 ns | fast | 32.0 ns | extracted bank and core | CI |
+| step +2 to -2 uA | 300 ns | 250.7 ns | fast | 49.3 ns | extracted bank and core | CI |
+| active supply current, including IREF | 12 uA | 9.82 uA | tt, OUT low | 2.18 uA | extracted bank and core | CI |
 | power-down supply current, reference off | 50 nA | 19.2 nA | fast | 30.8 nA | extracted bank and core | CI |
-| highest OUT after release at 0.8 uA | 10 % of VDD | 0.013 % | fast | | extracted bank and core | CI |
-| release to OUT rising at 1.2 uA | 2 us | 1.63 us | slow | 0.37 us | extracted bank and core | CI |
+| highest OUT after release at 0.8 uA | 10 % of VDD | 0.012 % | fast | | extracted bank and core | CI |
+| release to OUT rising at 1.2 uA | 2 us | 1.64 us | slow | 0.36 us | extracted bank and core | CI |
 | OUT rising edges after release at 1.2 uA | 1 | 1 | every corner | | extracted bank and core | CI |
 | model step error against the transistors | 20 % | not built | pending | | | |
 
-The step reads 238/225 ns at tt and 205/210 ns at slow (rise/fall). The stretch rows are missed: the step takes 268 ns against 150 ns, and the mismatch error is 7.9 % and 10.0 % against 6 %. Both stand in signoff/pending.
+The step reads 232/225 ns at tt and 199/210 ns at slow (rise/fall). The stretch rows are missed: the step takes 268 ns against 150 ns, and the mismatch error is 7.9 % and 10.0 % against 6 %. Both stand in signoff/pending.
 
 The project's own configuration, signoff/lishyst_review.toml, holds the cases from the design reviews at the three corners, at the skewed process corners sf and fs (1.2 V, 27 C), and at six crossings where a margin was thinnest (fs at 1.08 V and -20 C, fs at 1.08 V and 85 C, fs at 1.32 V and 85 C, sf at 1.32 V and 85 C, ss at 1.08 V and 85 C, and ff at 1.32 V and 85 C with the passives at wcs). A row without a corner list holds at all eleven. Every figure in this table comes from the CI run, with the bank and core extracted.
 
 | review row | limit | figure | where |
 |---|---|---|---|
-| CMP trip to the nearer window edge | at least 0.1 V | 0.078 V, missed (pending) | fs, 1.08 V, 85 C |
-| the same at Iref = 4 uA | at least 0.1 V | 0.107 V | tt |
+| CMP trip to the nearer window edge | at least 0.1 V | 0.103 V | fs, 1.08 V, -20 C |
+| the same at Iref = 4 uA | at least 0.1 V | 0.111 V | tt |
 | power-down current with +2 uA at IN | 50 nA | 18.0 nA | fast |
 | lowest IN voltage in power-down at -2 uA | above -0.3 V | -0.218 V | slow |
-| highest OUT after a 100 ns power-down | 10 % of VDD | 0.013 % | fs, 1.32 V, 85 C |
+| highest OUT after a 100 ns power-down | 10 % of VDD | 0.012 % | fs, 1.32 V, 85 C |
 | Ith+ and Ith- error, mean +/- 3 sigma of 30 samples | within 12 % | 7.8 % and 9.3 % | sf and fs |
-| step at sf and fs, rise and fall | 300 ns | 253 and 229 ns | sf and fs |
-| step at the six crossings, rise and fall | 300 ns | 290 and 257 ns | sf at 1.32 V and 85 C, fs at 1.32 V and 85 C |
+| step at sf and fs, rise and fall | 300 ns | 241 and 229 ns | sf and fs |
+| step at the six crossings, rise and fall | 300 ns | 280 and 257 ns | sf at 1.32 V and 85 C, fs at 1.32 V and 85 C |
 | power-down current at the hot crossings | 50 nA | 19.2 nA | ff at 1.32 V and 85 C, passives wcs |
-| wake-up at sf and fs | 2 us, OUT low at 0.8 uA | 1.51 us, 0.013 % | sf, fs |
+| wake-up at sf and fs | 2 us, OUT low at 0.8 uA | 1.51 us, 0.012 % | sf, fs |
 
 Each drawn cell has its own configuration of kind analog at tt, slow and fast, where DRC and LVS run and one row holds that block alone. The rule rows come from the project's own measurement of the drawn GDS (measure/rules.py): the largest distance from an N+ area outside an NWell to a substrate tie (the kit's LU.b, 20 um), and the smallest space beside wide metal over its parallel run as a multiple of the kit's rule (M1.e, M1.f, Mn.e, Mn.f, TM2.bR).
 
@@ -92,33 +92,33 @@ Each drawn cell has its own configuration of kind analog at tt, slow and fast, w
 |---|---|---|---|---|
 | bank: ICN copy error, ICN held at 0.55 V | within 3 % | 0.52 % | fast | CI |
 | bank: ICP copy error, ICP held at 0.55 V | within 3 % | 0.78 % | fast | CI |
-| core: net +/-1 uA step into CMP to BUF at VDD/2 | 120 ns | 78.3 ns | fast | CI |
+| core: net +/-1 uA step into CMP to BUF at VDD/2 | 120 ns | 78.8 ns | fast | CI |
 | bank: largest distance from N+ to a substrate tie | 20 um | 16.4 um | layout | CI |
-| core: the same | 20 um | 4.5 um | layout | CI |
+| core: the same | 20 um | 7.5 um | layout | CI |
 | bank: smallest space beside wide metal against its rule | at least 1 | 1.11 (Metal1, 0.245 um against 0.22 um) | layout | CI |
 | core: the same | at least 1 | 2.71 (Metal2, 0.65 um against 0.24 um) | layout | CI |
 
-The crossings of the specification's ranges were run with `make crossings` on the extracted bank and core, and doc/runs/crossings.txt records that run. Every row holds at all 15 crossings except the trip margin at three fs crossings (0.078, 0.095 and 0.092 V against 0.1 V). The slowest step is 290 ns rising at sf, 1.32 V, 85 C, and the largest power-down current is 19.2 nA at ff, 1.32 V, 85 C with the passives at wcs.
+The crossings of the specification's ranges were run with `make crossings` on the extracted bank and core, and doc/runs/crossings.txt records that run. Every row holds at all 15 crossings. The thinnest trip margin is 0.103 V at fs, 1.08 V, -20 C, the slowest step is 280 ns rising at sf, 1.32 V, 85 C, and the largest power-down current is 19.2 nA at ff, 1.32 V, 85 C with the passives at wcs.
 
 | crossing | Ith+, Ith- error, % | step rise, fall, ns | trip margin, V | power-down, nA | wake-up at 1.2 uA, us |
 |---|---|---|---|---|---|
-| ss, 1.08 V, -20 C | 1.10, 1.24 | 205, 210 | 0.112 | 0.2 | 1.63 |
-| ss, 1.08 V, -20 C, passives bcs | 1.10, 1.24 | 205, 210 | 0.112 | 0.2 | 1.60 |
-| ss, 1.08 V, 85 C | 1.85, 1.32 | 269, 252 | 0.171 | 1.0 | 1.59 |
-| ss, 1.32 V, -20 C | 1.23, 0.92 | 226, 212 | 0.275 | 0.2 | 1.60 |
-| ff, 1.08 V, 85 C | 2.46, -0.56 | 266, 250 | 0.103 | 16.8 | 1.12 |
-| ff, 1.08 V, -20 C | 1.47, 1.20 | 207, 203 | 0.142 | 0.7 | 1.35 |
-| ff, 1.32 V, 85 C, passives wcs | 2.63, -1.59 | 268, 250 | 0.116 | 19.2 | 1.15 |
-| sf, 1.08 V, -20 C | 1.39, 0.97 | 220, 203 | 0.196 | 0.3 | 1.52 |
-| sf, 1.08 V, 85 C | 2.15, 0.74 | 282, 244 | 0.117 | 4.3 | 1.47 |
-| sf, 1.32 V, -20 C | 1.49, 0.55 | 238, 206 | 0.196 | 0.5 | 1.49 |
-| sf, 1.32 V, 85 C | 2.24, 0.30 | 290, 245 | 0.128 | 5.0 | 1.44 |
-| fs, 1.08 V, -20 C | 1.23, 1.39 | 194, 209 | 0.095 | 0.2 | 1.46 |
-| fs, 1.08 V, 85 C | 1.95, 0.76 | 257, 256 | 0.078 | 5.7 | 1.34 |
-| fs, 1.32 V, -20 C | 1.38, 1.22 | 206, 213 | 0.130 | 0.6 | 1.42 |
-| fs, 1.32 V, 85 C | 2.15, 0.00 | 260, 257 | 0.092 | 6.8 | 1.32 |
+| ss, 1.08 V, -20 C | 1.11, 1.24 | 199, 210 | 0.116 | 0.0 | 1.64 |
+| ss, 1.08 V, -20 C, passives bcs | 1.11, 1.24 | 199, 210 | 0.116 | 0.0 | 1.61 |
+| ss, 1.08 V, 85 C | 1.87, 1.30 | 264, 252 | 0.183 | 1.0 | 1.58 |
+| ss, 1.32 V, -20 C | 1.25, 0.91 | 214, 212 | 0.272 | 0.2 | 1.60 |
+| ff, 1.08 V, 85 C | 2.55, -0.64 | 267, 251 | 0.134 | 16.7 | 1.16 |
+| ff, 1.08 V, -20 C | 1.49, 1.19 | 201, 203 | 0.165 | 0.7 | 1.36 |
+| ff, 1.32 V, 85 C, passives wcs | 2.71, -1.66 | 268, 251 | 0.138 | 19.2 | 1.20 |
+| sf, 1.08 V, -20 C | 1.40, 0.96 | 210, 203 | 0.191 | 0.2 | 1.52 |
+| sf, 1.08 V, 85 C | 2.18, 0.71 | 274, 245 | 0.116 | 4.3 | 1.47 |
+| sf, 1.32 V, -20 C | 1.51, 0.53 | 222, 207 | 0.189 | 0.4 | 1.49 |
+| sf, 1.32 V, 85 C | 2.28, 0.27 | 280, 245 | 0.121 | 5.0 | 1.46 |
+| fs, 1.08 V, -20 C | 1.25, 1.38 | 191, 209 | 0.103 | 0.2 | 1.46 |
+| fs, 1.08 V, 85 C | 2.06, 0.70 | 258, 257 | 0.108 | 5.7 | 1.35 |
+| fs, 1.32 V, -20 C | 1.41, 1.21 | 202, 213 | 0.156 | 0.6 | 1.44 |
+| fs, 1.32 V, 85 C | 2.25, -0.05 | 264, 257 | 0.127 | 6.8 | 1.35 |
 
-Two of the project's own aims for margin are recorded here. Power-down is within 35 nA at every corner and crossing. The step misses 250 ns at fast and at seven hot crossings. Clamps referenced to a replica of the trip met it on the schematic and lifted the trip margin at the skewed crossings, but ngspice could not simulate them at every corner, so they were taken out (doc/notes/step-response.md). The step aim and the trip margin at three fs crossings stand in signoff/pending.
+Two of the project's own aims for margin are recorded here. Power-down is within 35 nA at every corner and crossing. The step misses 250 ns at fast and at seven rising and five falling crossings. Clamps referenced to a replica of the trip met it on the schematic, but ngspice could not simulate them at every corner, so they were taken out (doc/notes/step-response.md), and the step aim stands in signoff/pending. The trip margin at the fs crossings was met by sizing inv1's PMOS and two CMP clamps (doc/notes/cmp-trip.md).
 
 doc/design_review.rst lists every review finding with the run that covers it. doc/notes/ keeps each design failure met so far with its cause and fix, and doc/runs/ keeps the recorded runs.
 
@@ -129,9 +129,9 @@ The mirror bank and the comparator core are drawn by one Magic script each (layo
 | cell | size | area | wiring | DRC, LVS |
 |---|---|---|---|---|
 | lishyst_bank | 33.9 x 139.1 um | 4709 um2 | 301 fF | zero errors, match (CI) |
-| lishyst_core | 46.3 x 23.1 um | 1070 um2 | 73 fF | zero errors, match (CI) |
+| lishyst_core | 52.3 x 23.1 um | 1209 um2 | 75 fF | zero errors, match (CI) |
 
-The bank holds one NMOS array (dummy, MN0, MN1, MN2, MN3, MN3, MN2, MN1, MN0, dummy, in 2.25/15 fingers and MN3 in 0.75/10) and one PMOS array (dummy, MP2, MP1, MP1, MP2, dummy, in 2/4 fingers), so the ICN and ICP copies share a centroid with the diodes that they copy. In the core the switch pair and the steering pair stand in two columns with each PMOS above its NMOS, ICN and ICP run on tracks mirrored about CMP, and CMP is one Metal3 track of 12.5 um (9.6 fF extracted, against the 15 fF estimate of the schematic). doc/notes/bank-layout.md and doc/notes/core-layout.md give the rules that were met on the way.
+The bank holds one NMOS array (dummy, MN0, MN1, MN2, MN3, MN3, MN2, MN1, MN0, dummy, in 2.25/15 fingers and MN3 in 0.75/10) and one PMOS array (dummy, MP2, MP1, MP1, MP2, dummy, in 2/4 fingers), so the ICN and ICP copies share a centroid with the diodes that they copy. In the core the switch pair and the steering pair stand in two columns with each PMOS above its NMOS, ICN and ICP run on tracks mirrored about CMP, and CMP is one Metal3 track of 12.5 um (9.5 fF extracted, against the 15 fF estimate of the schematic). doc/notes/bank-layout.md and doc/notes/core-layout.md give the rules that were met on the way.
 
 | lishyst_bank | lishyst_core |
 |---|---|
@@ -154,7 +154,7 @@ While you design, run one bench at one corner, for example `signoff sim signoff/
 
 ## Status
 
-The macro is not signed off. `signoff run signoff/lishyst.toml` ends in SIGNOFF OPEN, and signoff/lishyst_bank.toml and signoff/lishyst_core.toml end in SIGNOFF PASS. signoff/pending lists what is still open: the real-number model and its step-error row, the mirror-ratio fault that needs it, the datasheet, the missed stretch rows, the step aim, and the trip margin at three fs crossings. The wake-hold fault (tests/faults/wake_hold_latch.patch) and the cascode-bias fault in the bank's layout (tests/faults/cascode_bias.patch, which LVS fails) are planted and caught.
+The macro is not signed off. `signoff run signoff/lishyst.toml` ends in SIGNOFF OPEN, and signoff/lishyst_bank.toml and signoff/lishyst_core.toml end in SIGNOFF PASS. signoff/pending lists what is still open: the real-number model and its step-error row, the mirror-ratio fault that needs it, the datasheet, the missed stretch rows and the step aim. The wake-hold fault (tests/faults/wake_hold_latch.patch) and the cascode-bias fault in the bank's layout (tests/faults/cascode_bias.patch, which LVS fails) are planted and caught.
 
 ## Files
 

@@ -17,7 +17,7 @@ From the CI run, with both cells built by `make layout`:
 | cell | lub_um | wide_space_ratio | worst wide-metal space |
 |---|---|---|---|
 | lishyst_bank | 16.4 | 1.11 | Metal1, 0.245 um against 0.22 um |
-| lishyst_core | 4.5 | 2.71 | Metal2, 0.65 um against 0.24 um |
+| lishyst_core | 7.5 | 2.71 | Metal2, 0.65 um against 0.24 um |
 
 ## Metal1 beside a short run
 
