@@ -62,3 +62,32 @@ def value_at(time, values, when):
             share = (when - time[index - 1]) / span if span > 0 else 1.0
             return values[index - 1] + share * (values[index] - values[index - 1])
     return values[-1]
+
+
+def step_delays(time, drive, response, half, name, after=0.0):
+    """Drive through zero to response through half, for the one step up and the one step down after a time.
+
+    The response must start each step on the other side of half; the result is in ns.
+    """
+    ups = [moment for moment in crossings(time, drive, 0, "rise") if moment > after]
+    downs = [moment for moment in crossings(time, drive, 0, "fall") if moment > after]
+    if len(ups) != 1 or len(downs) != 1:
+        raise MeasureError(f"the drive passes zero {len(ups)} times upwards and {len(downs)} times downwards, not once each")
+    up, down = ups[0], downs[0]
+    if down < up:
+        raise MeasureError("the drive steps down before it steps up")
+
+    # check that the response starts each step from the other side
+    if value_at(time, response, up) >= half:
+        raise MeasureError(f"{name} is already high at the step up ({up * 1e6:.3f} us)")
+    if value_at(time, response, down) <= half:
+        raise MeasureError(f"{name} is already low at the step down ({down * 1e6:.3f} us)")
+
+    # take the first crossing after each edge
+    rises = [moment for moment in crossings(time, response, half, "rise") if up < moment < down]
+    falls = [moment for moment in crossings(time, response, half, "fall") if moment > down]
+    if not rises:
+        raise MeasureError(f"{name} never rises after the step up")
+    if not falls:
+        raise MeasureError(f"{name} never falls after the step down")
+    return (rises[0] - up) * 1e9, (falls[0] - down) * 1e9

@@ -33,3 +33,20 @@ def test_buffer_ahead_of_step_fails(tmp_path):
     record(tmp_path / "core.dat", -50e-9, 60e-9)
     with pytest.raises(MeasureError):
         delays(tmp_path / "core.dat")
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        delays(tmp_path / "core.dat")
+
+
+def test_missing_column_fails(tmp_path):
+    write(tmp_path / "core.dat", {"time": TIME, "v(vdd)": [1.2] * len(TIME), "v(buf)": [0.0] * len(TIME)})
+    with pytest.raises(MeasureError):
+        delays(tmp_path / "core.dat")
+
+
+def test_garbled_file_fails(tmp_path):
+    (tmp_path / "core.dat").write_text("time v(vdd) v(buf) v(ctl)\n0 1.2 zero 0\n1e-9 1.2 0 0\n")
+    with pytest.raises(MeasureError):
+        delays(tmp_path / "core.dat")

@@ -51,7 +51,7 @@ With the extracted bank in signoff/lishyst.toml, the slicer's figures read as fo
 | power-down current | fast | 19.3 nA | not run |
 | CMP trip margin at 1 uA, 4 uA | tt | 0.187, 0.107 V | 0.185, 0.126 V |
 
-The power-down and wake-hold figures were taken on the first cut (5664 um2), whose devices and nets are those of the final layout.
+The power-down and wake-hold figures were taken on the first cut (5664 um2), whose devices and nets are those of the final layout. Every figure in this table predates the resizing of inv1 and two CMP clamps for the trip margin (see the note on the CMP trip), and the core was still simulated from its schematic. The README gives the figures of the final cells.
 
 ## Problems met
 

@@ -2,7 +2,7 @@
 
 In power-down every bias branch is cut by a PD device, the bias rails are parked (NG and NC at VSS, PG and PC at VDD), and REL holds SW high and OUT low. HOLD is low in power-down and rises at the release, one inverter after RUN. With HOLD low, XMPCX lifts the clamp node to VDD, and the PG-gated clamp (on, because PG is parked at VDD) pulls CMP up to about 1.2 V at fast. The switch XMNS then carries ICN up with it. No NMOS gate in the core then sits at VDD over a channel at VSS, and the hold clamp is off. REL, not HOLD, keeps OUT low, so the output state in power-down does not change.
 
-What is left is spread over the wake timer's reset and parking logic, the inverters that hold SW and OUT, and a few conveyor devices. The powerdown bench reads 19.3 nA at fast and in every crossing at most that, against the 50 nA limit and the 35 nA aim.
+What is left is spread over the wake timer's reset and parking logic, the inverters that hold SW and OUT, and a few conveyor devices. The powerdown bench read 19.3 nA at fast on the schematic, and reads 19.2 nA at fast and at most that in every crossing with the bank and core extracted (CI and `make crossings`), against the 50 nA limit and the 35 nA aim.
 
 ## Kit leakage figures
 
