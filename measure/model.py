@@ -262,9 +262,9 @@ def extract(run, vdd, iref, low, high, edge):
         "v_trip": v_trip,
     }
 
-    # output delay with CMP at the slope of the switched state, since the loop regenerates as inv1 moves
-    slope_rise = (values["gain_pos"] * high + offset + values["icp"]) / cp_fall
-    slope_fall = -(values["gain_neg"] * low + offset - values["icn"]) / cp_rise
+    # output delay with CMP at the slope that the model gives it before the trip
+    slope_rise = (values["gain_pos"] * high + offset - values["icn"]) / cp_rise
+    slope_fall = -(values["gain_neg"] * low + offset + values["icp"]) / cp_fall
     if not (slope_rise > 0 and slope_fall > 0):
         raise MeasureError("the step does not pass the model's thresholds")
     output = echoed(run.template("output", {**base, "v_low": values["v_low"], "v_high": values["v_high"],
@@ -276,22 +276,32 @@ def extract(run, vdd, iref, low, high, edge):
     return values
 
 
-def simulate_model(folder, parameters, points):
-    """Model run in Icarus on the stimulus: its step delays and thresholds."""
-    stimulus_path = os.path.join(folder, "stimulus.txt")
-    with open(stimulus_path, "w") as handle:
+def write_stimulus(path, points):
+    """Stimulus of the model testbench from points (time, current) or (time, current, pd)."""
+    with open(path, "w") as handle:
         handle.write("# time current pd\n")
-        handle.writelines(f"{time:.9e} {current:.9e} 0\n" for time, current in points)
+        for point in points:
+            time, current, level = (*point, 0) if len(point) == 2 else point
+            handle.write(f"{time:.9e} {current:.9e} {int(level)}\n")
 
+
+def run_model(folder, parameters, stimulus, step_ns=STEP_NS):
+    """The model testbench in Icarus: its log, and its waveforms in folder/model.dat."""
     binary = os.path.join(folder, "model.vvp")
+    waves = os.path.join(folder, "model.dat")
     define = lambda name, value: f'-Plishyst_tb.{name}="{value}"'
-    command = ["iverilog", "-g2012", "-o", binary, define("PARAMETERS", parameters), define("STIMULUS", stimulus_path),
-               define("WAVES", os.path.join(folder, "model.dat")), f"-Plishyst_tb.STEP_NS={STEP_NS}",
+    command = ["iverilog", "-g2012", "-o", binary, define("PARAMETERS", parameters), define("STIMULUS", stimulus),
+               define("WAVES", waves), f"-Plishyst_tb.STEP_NS={step_ns}",
                os.path.join(MODEL, "lishyst.sv"), os.path.join(MODEL, "lishyst_tb.sv")]
     print("model: compiling the model", file=sys.stderr)
-    result = subprocess.run(command, capture_output=True, text=True)
+    try:
+        result = subprocess.run(command, capture_output=True, text=True)
+    except OSError as error:
+        raise MeasureError(f"can't run iverilog: {error.strerror}") from None
     if result.returncode != 0:
         raise MeasureError(f"iverilog failed: {(result.stdout + result.stderr).strip()}")
+
+    print(f"model: running on {stimulus}", file=sys.stderr)
     result = subprocess.run(["vvp", "-n", binary], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     with open(os.path.join(folder, "model.log"), "w") as handle:
@@ -299,11 +309,26 @@ def simulate_model(folder, parameters, points):
     if result.returncode != 0 or "FATAL" in log or "ERROR" in log:
         fatal = [line for line in log.splitlines() if "FATAL" in line or "ERROR" in line]
         raise MeasureError(f"the model failed: {fatal[0] if fatal else f'vvp exit {result.returncode}'}")
+    return log, waves
 
+
+def thresholds(log):
+    """Ith+ and Ith- that the model printed, in A."""
     match = re.search(r"Ith\+ (\S+) A, Ith- (\S+) A", log)
     if not match:
         raise MeasureError("the model printed no thresholds")
-    return step.delays(os.path.join(folder, "model.dat")), float(match.group(1)), float(match.group(2))
+    try:
+        return float(match.group(1)), float(match.group(2))
+    except ValueError:
+        raise MeasureError(f"the model's thresholds are not numbers: {match.group(0)}") from None
+
+
+def simulate_model(folder, parameters, points):
+    """Model run on the stimulus: its step delays and thresholds."""
+    stimulus = os.path.join(folder, "stimulus.txt")
+    write_stimulus(stimulus, points)
+    log, waves = run_model(folder, parameters, stimulus)
+    return step.delays(waves), *thresholds(log)
 
 
 def simulate_transistors(run):

@@ -6,7 +6,7 @@ Vpd pd 0 PWL(0 {vdd} 1u {vdd} 1.01u 0)
 Iref vdd iref {iref}
 Xbank vdd 0 iref pd ng nc pg pc icn icp lishyst_bank
 
-* CMP ramped through the trip at the slopes of the switched state, well after the hold
+* CMP ramped through the trip at the slopes of the step, well after the hold
 Vcmp cmp 0 PWL(0 {v_low} 5u {v_low} {5u + (v_high - v_low) / slope_rise} {v_high} 8u {v_high} {8u + (v_high - v_low) / slope_fall} {v_low} 11u {v_low})
 Xcore vdd 0 pd cmp buf sw swb hold icn icp ng nc pg pc lishyst_core
 Xout vdd 0 pd buf sw swb hold out pg pc lishyst_output

@@ -25,7 +25,6 @@ Xflops qs qns 0 outs vflop vflop 0 sg13g2_dfrbp_1
 
 * values for the control block
 .csparam half = {vdd / 2}
-.csparam reference = {iref}
 
 .control
 set num_threads=1
@@ -43,11 +42,11 @@ meas tran trip_down find v(cmp) when v(sw) = half rise = 1
 echo "trip_up = $&trip_up"
 echo "trip_down = $&trip_down"
 
-* supply currents, the reference included
+* supply currents, the reference drawn from the same supply
 meas tran idd_pd avg i(Vdds) from = 0.5u to = 0.95u
 meas tran idd_active avg i(Vdds) from = 10u to = 14u
 let i_pd = -idd_pd
-let i_act = -idd_active + reference
+let i_act = -idd_active
 echo "i_powerdown = $&i_pd"
 echo "i_active = $&i_act"
 .endc
