@@ -8,7 +8,7 @@ CROSSINGS := benches/crossings.toml
 JOBS ?= $(shell nproc)
 RUNS := doc/runs
 
-.PHONY: all function layout views deps test pytest signoff pending review-runs trip-window powerdown-input wake-pulse wake-strong crossings
+.PHONY: all function layout views deps test pytest signoff pending review-runs trip-window powerdown-input wake-pulse wake-strong crossings plots
 
 # whole slicer at typical: 16-bit pattern into the flop
 all: function
@@ -85,3 +85,41 @@ crossings:
 	echo "# written by make $@ from signoff sim $(CROSSINGS) at every corner of that file" > $(RUNS)/crossings.txt
 	signoff sim $(CROSSINGS) function thresholds step powerdown wake_hold wake_rise trip_window \
 	  --out build/signoff/crossings -j $(JOBS) 2>&1 | tee -a $(RUNS)/crossings.txt
+
+# datasheet plots from transistor runs in build/plots, recorded with the figures they show, failures too
+PLOTS := build/plots
+PLOTS_RECORD := $(RUNS)/plots.txt
+IREFS := 5e-7,1e-6,1.5e-6,2e-6,2.5e-6,3e-6,3.5e-6,4e-6
+PLOT_CORNERS := tt,slow,fast
+DRAW := PYTHONPATH=. python3 doc/plots
+
+# signoff sim of $(1) into $(PLOTS)/$(2), failing above exit status $(3)
+define plot_sim
+	echo "signoff sim $(CONFIG) $(1) --out $(PLOTS)/$(2) -j $(JOBS)" >> $(PLOTS_RECORD)
+	signoff sim $(CONFIG) $(1) --out $(PLOTS)/$(2) -j $(JOBS) 2>&1 | tee -a $(PLOTS_RECORD); \
+	  status=$$?; echo "signoff sim exit status $$status, accepted up to $(3)" | tee -a $(PLOTS_RECORD); test $$status -le $(3)
+endef
+
+# draw one plot, reading the run folder $(2)
+define plot_draw
+	echo "doc/plots/$(1).py $(PLOTS)/$(2) doc/plots/$(1).png $(3)" >> $(PLOTS_RECORD)
+	$(DRAW)/$(1).py $(PLOTS)/$(2) doc/plots/$(1).png $(3) 2>&1 | tee -a $(PLOTS_RECORD)
+endef
+
+plots: SHELL := /bin/bash
+plots: .SHELLFLAGS := -o pipefail -c
+plots: layout
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	mkdir -p $(RUNS)
+	echo "# written by make $@ from signoff sim $(CONFIG) and doc/plots/*.py, bank and core extracted" > $(PLOTS_RECORD)
+
+# The Iref rows hold at tt only, so signoff exits 1 when slow or fast is outside them.
+# Each plot fails on its own when a run gave no figure.
+	$(call plot_sim,thresholds --corner $(PLOT_CORNERS) --samples 0 --at iref=$(IREFS),thresholds,1)
+	$(call plot_sim,thresholds --corner tt --samples 30 --at iref=1e-6,mismatch,0)
+	$(call plot_sim,wake_hold wake_rise --corner $(PLOT_CORNERS),wakeup,0)
+
+	$(call plot_draw,hysteresis,thresholds)
+	$(call plot_draw,thresholds,thresholds,$(IREFS))
+	$(call plot_draw,wakeup,wakeup)
+	$(call plot_draw,mismatch,mismatch)
