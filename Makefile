@@ -6,7 +6,12 @@ CORE := signoff/lishyst_core.toml
 REVIEW := signoff/lishyst_review.toml
 CROSSINGS := benches/crossings.toml
 JOBS ?= $(shell nproc)
+
 RUNS := doc/runs
+
+# A recipe that pipes signoff into tee must still fail when signoff does.
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 
 .PHONY: all function layout views deps test pytest signoff pending review-runs trip-window powerdown-input wake-pulse wake-strong crossings plots
 
@@ -106,8 +111,6 @@ define plot_draw
 	$(DRAW)/$(1).py $(PLOTS)/$(2) doc/plots/$(1).png $(3) 2>&1 | tee -a $(PLOTS_RECORD)
 endef
 
-plots: SHELL := /bin/bash
-plots: .SHELLFLAGS := -o pipefail -c
 plots: layout
 	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check matplotlib
 	mkdir -p $(RUNS)
@@ -118,8 +121,10 @@ plots: layout
 	$(call plot_sim,thresholds --corner $(PLOT_CORNERS) --samples 0 --at iref=$(IREFS),thresholds,1)
 	$(call plot_sim,thresholds --corner tt --samples 30 --at iref=1e-6,mismatch,0)
 	$(call plot_sim,wake_hold wake_rise --corner $(PLOT_CORNERS),wakeup,0)
+	$(call plot_sim,model --corner tt,model,0)
 
 	$(call plot_draw,hysteresis,thresholds)
 	$(call plot_draw,thresholds,thresholds,$(IREFS))
 	$(call plot_draw,wakeup,wakeup)
 	$(call plot_draw,mismatch,mismatch)
+	$(call plot_draw,step,model)

@@ -367,3 +367,29 @@ def test_wakeup_plot_with_other_runs_fails(tmp_path, iref, column, reason):
     with pytest.raises(MeasureError):
         wakeup.draw([str(folder), str(tmp_path / "wakeup.png")])
     assert not (tmp_path / "wakeup.png").exists()
+
+
+# step plot
+
+import step  # noqa: E402
+
+
+def test_step_edges_in_either_direction():
+    time = [index * 1e-9 for index in range(8001)]
+    current = [-2e-6 if t < 3e-6 or t >= 6e-6 else 2e-6 for t in time]
+    assert step.edges(time, current) == [pytest.approx(3e-6), pytest.approx(6e-6)]
+    assert step.edges(time, [-value for value in current]) == [pytest.approx(3e-6), pytest.approx(6e-6)]
+    assert step.edges(time[:2500], current[:2500]) == []
+
+
+def test_step_conditions_from_the_header(tmp_path):
+    (tmp_path / "header.spice").write_text("* slow\n.lib x mos_ss\n.temp -20\n.param vdd=1.08\n.param iref=1e-06\n")
+    assert step.conditions(tmp_path) == "slow, 1.08 V, -20 C"
+    (tmp_path / "header.spice").write_text("* slow\n.temp -20\n")
+    with pytest.raises(MeasureError, match="lacks"):
+        step.conditions(tmp_path)
+
+
+def test_step_plot_without_its_run_fails(tmp_path):
+    with pytest.raises(MeasureError, match="holds no step.dat"):
+        step.draw([str(tmp_path), str(tmp_path / "step.png")])
