@@ -45,6 +45,8 @@ The conveyor has no TIMER port and the output block takes PG and PC in its place
 
 ## Results
 
+The datasheet, doc/datasheet.md, is the user's guide to the macro: pins, operating conditions, electrical characteristics with their plots, the real-number model and how to integrate the macro. The tables below are the sign-off record behind it.
+
 The locked rows come from `signoff run signoff/lishyst.toml` with the bank and core extracted and the conveyor and output block from their schematics (run "CI" below). The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, 85 C), with Iref = 1 uA unless a row says otherwise. The figure is the worst over the row's corners, and the margin is what is left against the limit.
 
 | run | what was run |
@@ -67,9 +69,9 @@ The locked rows come from `signoff run signoff/lishyst.toml` with the bank and c
 | highest OUT after release at 0.8 uA | 10 % of VDD | 0.012 % | fast | | extracted bank and core | CI |
 | release to OUT rising at 1.2 uA | 2 us | 1.64 us | slow | 0.36 us | extracted bank and core | CI |
 | OUT rising edges after release at 1.2 uA | 1 | 1 | every corner | | extracted bank and core | CI |
-| model step error against the transistors | 20 % | not built | pending | | | |
+| model step error against the transistors, larger of rise and fall | 20 % | 8.78 % | slow | 11.22 % | model against extracted bank and core | CI |
 
-The step reads 232/225 ns at tt and 199/210 ns at slow (rise/fall). The stretch rows are missed: the step takes 268 ns against 150 ns, and the mismatch error is 7.9 % and 10.0 % against 6 %. Both stand in signoff/pending.
+The step reads 232/225 ns at tt and 199/210 ns at slow (rise/fall). The model's step error is 3.00 % at tt and 5.75 % at fast, and its parameters come from block runs on the same netlists at each corner (doc/notes/model.md). The stretch rows are missed: the step takes 268 ns against 150 ns, and the mismatch error is 7.9 % and 10.0 % against 6 %. Both stand in signoff/pending.
 
 The project's own configuration, signoff/lishyst_review.toml, holds the cases from the design reviews at the three corners, at the skewed process corners sf and fs (1.2 V, 27 C), and at six crossings where a margin was thinnest (fs at 1.08 V and -20 C, fs at 1.08 V and 85 C, fs at 1.32 V and 85 C, sf at 1.32 V and 85 C, ss at 1.08 V and 85 C, and ff at 1.32 V and 85 C with the passives at wcs). A row without a corner list holds at all eleven. Every figure in this table comes from the CI run, with the bank and core extracted.
 
@@ -85,6 +87,7 @@ The project's own configuration, signoff/lishyst_review.toml, holds the cases fr
 | step at the six crossings, rise and fall | 300 ns | 280 and 257 ns | sf at 1.32 V and 85 C, fs at 1.32 V and 85 C |
 | power-down current at the hot crossings | 50 nA | 19.2 nA | ff at 1.32 V and 85 C, passives wcs |
 | wake-up at sf and fs | 2 us, OUT low at 0.8 uA | 1.51 us, 0.012 % | sf, fs |
+| the model's Ith+ and Ith- error, 100 (Ith - Iref) / Iref | within 3 % | 1.86 % and 1.17 % | tt |
 
 Each drawn cell has its own configuration of kind analog at tt, slow and fast, where DRC and LVS run and one row holds that block alone. The rule rows come from the project's own measurement of the drawn GDS (measure/rules.py): the largest distance from an N+ area outside an NWell to a substrate tie (the kit's LU.b, 20 um), and the smallest space beside wide metal over its parallel run as a multiple of the kit's rule (M1.e, M1.f, Mn.e, Mn.f, TM2.bR).
 
@@ -163,7 +166,8 @@ The macro is not signed off. `signoff run signoff/lishyst.toml` ends in SIGNOFF 
 | netlist/ | one hand-written SPICE subcircuit per block, and the top level |
 | layout/ | the Magic scripts of the drawn bank and core |
 | benches/ | plain ngspice decks, one per bench, and the crossings configuration |
-| measure/ | the measurements that the benches' post commands run on the written waveforms, and the rule measurement of the drawn GDS |
+| model/ | the real-number SystemVerilog model, its testbench, and the block decks from which the model bench takes its parameters |
+| measure/ | the measurements that the benches' post commands run on the written waveforms, the model bench, and the rule measurement of the drawn GDS |
 | tests/ | pytest tests of the measurements on synthetic waveforms and drawn test layouts, and the planted faults under tests/faults/ |
 | signoff/ | the locked limits, the project's configurations and the pending list |
-| doc/ | design review, design notes, recorded runs, and the layout views with their script |
+| doc/ | the datasheet, design review, design notes, recorded runs, the layout views with their script, and the datasheet's plots with their generators (doc/plots/) |
