@@ -208,13 +208,12 @@ class Run:
 
 def extract(run, vdd, iref, low, high, edge):
     """Every parameter of the model from block runs."""
-    base = {"vdd": vdd, "iref": iref}
-
-    trip = echoed(run.template("trip", base), ["hold", "trip_up", "trip_down", "i_powerdown", "i_active"])
+    # vdd and iref come from the corner's header
+    trip = echoed(run.template("trip", {}), ["hold", "trip_up", "trip_down", "i_powerdown", "i_active"])
     v_trip = (trip["trip_up"] + trip["trip_down"]) / 2
 
     knee = KNEE * iref
-    dc = echoed(run.template("blocks_dc", {**base, "i_low": low, "i_high": high, "i_knee_pos": knee, "i_knee_neg": -knee,
+    dc = echoed(run.template("blocks_dc", {"i_low": low, "i_high": high, "i_knee_pos": knee, "i_knee_neg": -knee,
                                            "v_trip": v_trip}),
                 ["in_zero", "v_low", "v_low_knee", "v_high", "v_high_knee", "conveyor_zero", "conveyor_pos",
                  "conveyor_neg", "icn", "icp"])
@@ -223,7 +222,7 @@ def extract(run, vdd, iref, low, high, edge):
                            f"{dc['v_high']:.3f} V, not in order about its trip {v_trip:.3f} V")
 
     ramp_time = 0.5e-6
-    run.template("blocks_tran", {**base, "i_low": low, "i_high": high, "v_trip": v_trip, "v_low": dc["v_low"],
+    run.template("blocks_tran", {"i_low": low, "i_high": high, "v_trip": v_trip, "v_low": dc["v_low"],
                                  "v_high": dc["v_high"], "in_zero": dc["in_zero"], "ramp": ramp_time, "edge": edge})
     names = ["v(cmpr)", "i(vcmpr)", "v(cmpf)", "i(vcmpf)", "@iinl[current]", "i(vconvl)"]
     waves = read(os.path.join(run.folder, "blocks.dat"), names)
@@ -267,7 +266,7 @@ def extract(run, vdd, iref, low, high, edge):
     slope_fall = -(values["gain_neg"] * low + offset + values["icp"]) / cp_fall
     if not (slope_rise > 0 and slope_fall > 0):
         raise MeasureError("the step does not pass the model's thresholds")
-    output = echoed(run.template("output", {**base, "v_low": values["v_low"], "v_high": values["v_high"],
+    output = echoed(run.template("output", {"v_low": values["v_low"], "v_high": values["v_high"],
                                             "v_trip": v_trip, "slope_rise": slope_rise, "slope_fall": slope_fall}),
                     ["out_rise", "out_fall"])
 
