@@ -87,7 +87,6 @@ module lishyst_model #(
     for (int i = 0; i < COUNT; i++)
       if (!seen[i]) $fatal(1, "%s gives no value for %s", PARAMETERS, names[i]);
 
-
     // name the values
     vdd = values[0];
     iref = values[1];
