@@ -47,6 +47,7 @@ deps:
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "error: no ihp-sg13g2 kit under PDK_ROOT ($$PDK_ROOT)"; exit 1; }
 	python3 -m pip install --quiet --disable-pip-version-check pytest
 	python3 -c "import klayout.db" 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check klayout
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check matplotlib
 
 test: deps pytest signoff pending
 
