@@ -42,7 +42,7 @@ doc/%.png: build/layout/%.gds doc/draw_cell.py
 
 # tools and packages the tests use
 deps:
-	@for tool in ngspice magic signoff python3; do \
+	@for tool in ngspice magic iverilog vvp signoff python3; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not installed"; exit 1; }; done
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "error: no ihp-sg13g2 kit under PDK_ROOT ($$PDK_ROOT)"; exit 1; }
 	python3 -m pip install --quiet --disable-pip-version-check pytest
