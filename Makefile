@@ -5,10 +5,11 @@ BANK := signoff/lishyst_bank.toml
 CORE := signoff/lishyst_core.toml
 REVIEW := signoff/lishyst_review.toml
 CROSSINGS := benches/crossings.toml
+RECORDS := benches/records.toml
 JOBS ?= $(shell nproc)
 RUNS := doc/runs
 
-.PHONY: all function layout views deps test pytest signoff pending review-runs trip-window powerdown-input wake-pulse wake-strong crossings
+.PHONY: all function layout views deps test pytest signoff pending review-runs trip-window powerdown-input wake-pulse wake-strong crossings records records-corners ber-plot
 
 # whole slicer at typical: 16-bit pattern into the flop
 all: function
@@ -37,11 +38,12 @@ doc/%.png: build/layout/%.gds doc/draw_cell.py
 
 # tools and packages the tests use
 deps:
-	@for tool in ngspice magic signoff python3; do \
+	@for tool in ngspice magic iverilog vvp signoff python3; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not installed"; exit 1; }; done
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "error: no ihp-sg13g2 kit under PDK_ROOT ($$PDK_ROOT)"; exit 1; }
 	python3 -m pip install --quiet --disable-pip-version-check pytest
 	python3 -c "import klayout.db" 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check klayout
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check matplotlib
 
 test: deps pytest signoff pending
 
@@ -85,3 +87,30 @@ crossings:
 	echo "# written by make $@ from signoff sim $(CROSSINGS) at every corner of that file" > $(RUNS)/crossings.txt
 	signoff sim $(CROSSINGS) function thresholds step powerdown wake_hold wake_rise trip_window \
 	  --out build/signoff/crossings -j $(JOBS) 2>&1 | tee -a $(RUNS)/crossings.txt
+
+# long noisy records on the real-number model at one corner, failures too
+# The model and noise benches come first, so the model's parameters and its noise share one run.
+CORNER ?= tt
+RECORD = $(RUNS)/records_$(CORNER).txt
+
+records: SHELL := /bin/bash
+records: .SHELLFLAGS := -o pipefail -ec
+records: layout
+	mkdir -p $(RUNS)
+	echo "# written by make $@ CORNER=$(CORNER) from signoff sim $(RECORDS) model noise and the model in Icarus" > $(RECORD)
+	start=$$(date +%s); \
+	signoff sim $(RECORDS) model noise --corner $(CORNER) --out build/records/$(CORNER) -j 2 2>&1 | tee -a $(RECORD); \
+	echo "benches took $$(( $$(date +%s) - start )) s" | tee -a $(RECORD); \
+	python3 -u -m measure.records --corner $(CORNER) --run build/records/$(CORNER) --out build/records/icarus_$(CORNER) \
+	  -j 3 2>&1 | tee -a $(RECORD)
+	$(MAKE) ber-plot
+
+records-corners:
+	$(MAKE) records CORNER=tt
+	$(MAKE) records CORNER=slow
+	$(MAKE) records CORNER=fast
+
+# BER against amplitude from every recorded corner
+ber-plot:
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	python3 doc/plots/ber.py doc/plots/ber.png $(sort $(wildcard $(RUNS)/records_*.txt))
