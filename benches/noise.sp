@@ -50,7 +50,7 @@ Hp noisep 0 Vcmpp 1
 .control
 set num_threads=1
 
-* trip: CMP where SW falls through VDD/2
+* find the trip, where SW falls through VDD/2
 dc Vcmpt 0 $&supply 1m
 meas dc trip when v(swt) = half fall = 1
 echo "trip_v = $&trip"
@@ -70,7 +70,7 @@ alter Vretn dc = vn
 alter Vretp dc = vp
 echo "in_zero_v = $&vn"
 
-* input-referred noise over 100 kHz to 10 MHz in each state
+* run .noise over 100 kHz to 10 MHz in each state
 * Each run's figures are kept as variables, because a vector lives in its plot and every noise run
 * opens two plots.
 * The spot density is taken at 1 MHz, below the conveyor's poles. Above them the input-referred density

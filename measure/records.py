@@ -1,4 +1,4 @@
-"""Long noisy records on the real-number model: bit error rate and false wake-ups"""
+"""Long noisy records on the real-number model"""
 
 import argparse
 import concurrent.futures
@@ -160,7 +160,7 @@ def main(argv=None):
           "listen window from release, OUT rising edges counted in the windows")
     sys.stdout.flush()
 
-    # runs, the long wake run first
+    # start the runs, the long wake run first
     common = {"STEP_NS": args.step_ns, "DENSITY": density, "SEED": args.seed}
     jobs = {"wake": {**common, "MODE": "wake", "WAKE_INPUT": args.wake_ua * 1e-6, "CYCLES": args.cycles,
                      "LISTEN_NS": args.listen_us * 1e3}}
@@ -179,7 +179,7 @@ def main(argv=None):
                 failures.append(str(error))
                 print(f"records: {error}", file=sys.stderr)
 
-    # bit error rate table
+    # print the bit error rate table
     print()
     print(f"| amplitude, uA | bits | ones | errors | BER ({args.corner}, model) |")
     print("|---|---|---|---|---|")
@@ -196,7 +196,7 @@ def main(argv=None):
             failures.append(f"{name}: {error}")
             print(f"| {amplitude:g} | | | | FAILED |")
 
-    # false wake-ups
+    # print the false wake-ups
     print()
     try:
         if "wake" not in outputs:

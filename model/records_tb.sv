@@ -58,7 +58,7 @@ module records_tb #(
     foreach (pattern[k]) pattern[k] = $dist_uniform(pattern_seed, 0, 1);
   end
 
-  // input: one noise sample per model step, half a step off the model's sampling
+  // drive one noise sample per model step, half a step off the model's sampling
   initial begin
     noise_seed = SEED + 1;
     #(STEP_NS / 2);
@@ -70,7 +70,7 @@ module records_tb #(
     end
   end
 
-  // rising edges of OUT inside a listen window
+  // count rising edges of OUT inside a listen window
   always @(posedge out)
     if (listening) false_edges++;
 
@@ -80,7 +80,7 @@ module records_tb #(
     $display("records: noise density %.4e A/sqrt(Hz) one-sided, sigma %.4e A per step", DENSITY, sigma);
 
     if (MODE == "bits") begin
-      // each bit: edge at its start, OUT judged mid-bit against it, the lead-in bits unjudged
+      // send each bit with its edge at the start and judge OUT mid-bit, the lead-in bits unjudged
       from = -AMPLITUDE;
       to = -AMPLITUDE;
       for (integer k = 0; k < LEAD + BITS; k++) begin

@@ -1,4 +1,4 @@
-"""BER plot from the model's records."""
+"""BER plot of the model's records"""
 
 import importlib.util
 import os

@@ -1,4 +1,4 @@
-"""Long records on the model: noise figure, rate bounds, result lines and the testbench itself."""
+"""Long records on the model"""
 
 import math
 import os
@@ -16,7 +16,7 @@ def case(name):
     return os.path.join(CASES, name)
 
 
-# noise figure from signoff's values.csv
+# read the noise figure from signoff's values.csv
 def test_noise_picks_the_high_state_when_larger():
     density, row = records.noise_density(case("values_high_worse.csv"), "tt")
     assert density == pytest.approx(2.5e-12, rel=1e-9)
@@ -47,7 +47,7 @@ def test_noise_rejects_a_missing_corner():
         records.noise_density(case("values_high_worse.csv"), "fast")
 
 
-# rates and their bounds
+# count rates and bound them
 def test_rate_with_events():
     assert records.bound(5, 100) == (pytest.approx(0.05, rel=1e-12), False)
 
@@ -64,7 +64,7 @@ def test_bound_rejects_impossible_counts(events, trials):
         records.bound(events, trials)
 
 
-# result lines of the testbench
+# read the result lines of the testbench
 BITS = "records: bits amplitude 1.1000e-06 A, bits 1000, ones 490, errors 7, ber 7.0000e-03\n"
 WAKE = "records: wake input 8.0000e-07 A, cycles 5000, listening 1.000000e-01 s, false_edges 2\n"
 
@@ -92,7 +92,7 @@ def test_wake_line_rejects_bad_output(text):
         records.parse_wake(text)
 
 
-# the testbench on round parameters, thresholds at exactly +/-1 uA
+# run the testbench on round parameters, thresholds at exactly +/-1 uA
 def run(tmp_path, name, parameters=ROUND, **settings):
     return records.simulate(str(tmp_path), name, parameters, {"STEP_NS": 5.0, "DENSITY": 0.0, "SEED": 1, **settings})
 

@@ -1,4 +1,4 @@
-"""BER against input amplitude from the model's records: python3 doc/plots/ber.py OUT.png RECORD [RECORD ...]"""
+"""BER plot of the model's records"""
 
 import re
 import sys
