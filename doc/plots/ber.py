@@ -63,14 +63,18 @@ def draw(path, records):
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=100)
+    order = {"tt": 0, "slow": 1, "fast": 2}
+    records = sorted(records, key=lambda record: order.get(record[0], len(order)))
     for number, (corner, points) in enumerate(records):
         color = f"C{number}"
         measured = [(amplitude, rate) for amplitude, rate, bounded in points if not bounded]
         bounds = [(amplitude, rate) for amplitude, rate, bounded in points if bounded]
+        # nest the markers, since corners often share a rate
         if measured:
-            axes.plot(*zip(*measured), "o-", color=color, label=corner)
+            axes.plot(*zip(*measured), "o-", color=color, markerfacecolor="none", markersize=6 + 4 * number,
+                      label=corner)
         if bounds:
-            axes.plot(*zip(*bounds), "v", color=color, markerfacecolor="none",
+            axes.plot(*zip(*bounds), "v", color=color, markerfacecolor="none", markersize=6 + 4 * number,
                       label=f"{corner}, no errors: 95 % upper bound")
 
     axes.set_yscale("log")

@@ -51,6 +51,7 @@ The locked rows come from `signoff run signoff/lishyst.toml` with the bank and c
 |---|---|
 | CI | `bash .ci/run` on a clean clone, which calls `make test`: both layouts built, then `signoff run` on signoff/lishyst.toml, signoff/lishyst_bank.toml, signoff/lishyst_core.toml and signoff/lishyst_review.toml |
 | crossings | `make crossings`, recorded in doc/runs/crossings.txt |
+| records | `make records CORNER=tt`, `slow` and `fast`, recorded in doc/runs/records_tt.txt, records_slow.txt and records_fast.txt |
 
 | row | limit | figure | where | margin | netlists | run |
 |---|---|---|---|---|---|---|
@@ -120,6 +121,26 @@ The crossings of the specification's ranges were run with `make crossings` on th
 
 Two of the project's own aims for margin are recorded here. Power-down is within 35 nA at every corner and crossing. The step misses 250 ns at fast and at seven rising and five falling crossings. Clamps referenced to a replica of the trip met it on the schematic, but ngspice could not simulate them at every corner, so they were taken out (doc/notes/step-response.md), and the step aim stands in signoff/pending. The trip margin at the fs crossings was met by sizing inv1's PMOS and two CMP clamps (doc/notes/cmp-trip.md).
 
+### Long records on the model
+
+The long records run the real-number model (model/lishyst.sv) in Icarus through 100,000 random bits at each input amplitude and through 5000 power-down releases at 0.8 uA, with input noise taken from the transistors. benches/records.toml runs the model bench and the noise bench at one corner, so the model's parameters and the noise come from one run, and model/records_tb.sv then drives the model.
+
+The noise bench (benches/noise.sp) holds CMP at its trip, which an open-loop sweep finds as in the trip window bench, and runs .noise from the input source of the benches (10 MOhm and 1 pF) to the current into CMP. It runs once with the NMOS copy switched into CMP (low state) and once with the PMOS copy (high state). The input-referred density is flat up to about 1 MHz and rises above it only because the conveyor's gain falls there, while the noise current into CMP stays flat. The records therefore take the density at 1 MHz, the larger of the two states, as one-sided white noise at the model's input, where the model's own conveyor poles filter it. Each 5 ns model step gets one Gaussian sample with sigma = density * sqrt(1 / (2 * step)). ngspice devices are silent in transient, so this noise is an estimate from .noise.
+
+Bits are 2 us long with 10 ns edges, +A for a 1 and -A for a 0. OUT is sampled mid-bit, as the flop would, and compared with the bit sent in that bit. Two lead-in zeros are not judged. After each release the rising edges of OUT are counted over a 20 us listen window. A count of zero is given as the 95 % upper bound, 3.0 divided by the bits or by the listening time. The BER and wake-up figures come from the model, and the noise figures from the transistors with the bank and core extracted and the conveyor and output block from their schematics (run "records").
+
+| figure | tt | slow | fast | from |
+|---|---|---|---|---|
+| input noise at 1 MHz, low and high state | 1.58, 1.65 pA/sqrt(Hz) | 1.49, 1.57 pA/sqrt(Hz) | 1.68, 1.74 pA/sqrt(Hz) | transistors, .noise |
+| input noise over 100 kHz to 10 MHz, low and high state | 13.5, 14.9 nA rms | 11.4, 12.5 nA rms | 16.9, 18.9 nA rms | transistors, .noise |
+| model thresholds Ith+, Ith- | +1.019, -1.012 uA | +1.013, -1.013 uA | +1.030, -0.983 uA | model bench |
+| BER at 1.02 uA | 0.499 | 0.489 | 0.499 | model |
+| BER at 1.05 uA | 0.499 | 0.250 | 0.250 | model |
+| BER at 1.1, 1.2, 1.5 and 2 uA | below 3.0e-5 | below 3.0e-5 | below 3.0e-5 | model |
+| false wake-ups at 0.8 uA over 0.1 s of listening | 0, below 30 per s | 0, below 30 per s | 0, below 30 per s | model |
+
+The BER falls from about one half to nothing between 1.05 and 1.1 uA at every corner, and noise plays almost no part in that. On the model's tt parameters CMP must travel about 0.35 V on 96 fF (rising) or 142 fF (falling) before it trips. At 1.05 uA the net current into CMP is 31 nA rising and 38 nA falling, so a decision takes 1.1 to 1.3 us after the conveyor's delay of about 100 ns, which is later than the middle of the bit. At 1.1 uA the net current is 80 and 88 nA and the decision takes 0.4 to 0.6 us. At slow only the falling decision is late at 1.05 uA, because the trip sits 0.43 V below the high resting level of CMP, and at fast only the rising one, so a quarter of the bits fail there. At fast, 1.02 uA lies below the model's Ith+ of 1.030 uA and OUT never rises. At 2 us a bit the slicer therefore needs 5 to 10 % of overdrive beyond Iref. doc/plots/ber.png plots the BER against the amplitude, with the zero-error points drawn as their bounds.
+
 doc/design_review.rst lists every review finding with the run that covers it. doc/notes/ keeps each design failure met so far with its cause and fix, and doc/runs/ keeps the recorded runs.
 
 ## Layout
@@ -152,6 +173,8 @@ CI runs `bash .ci/run`, which installs its Debian packages and then calls `make 
 
 While you design, run one bench at one corner, for example `signoff sim signoff/lishyst.toml step --corner tt`. The review runs are make targets (`make review-runs`, or `trip-window`, `powerdown-input`, `wake-pulse` and `wake-strong` alone), and their output is written to doc/runs/. `make crossings` runs the short benches once at the 15 crossings of supply, temperature, process and passives in benches/crossings.toml and records the output in doc/runs/crossings.txt, failures too. It takes about 4 minutes on 8 cores and is not part of CI.
 
+`make records` runs the long records on the model at tt (`make records CORNER=slow` at another corner, `make records-corners` at all three) and records the output in doc/runs/records_CORNER.txt, failures too. It then redraws doc/plots/ber.png from every record with `make ber-plot`, which installs matplotlib if it is missing. A corner takes about 30 minutes on 3 cores, of which the model and noise benches take 1.5 minutes and the Icarus runs the rest, and it is not part of CI.
+
 ## Status
 
 The macro is not signed off. `signoff run signoff/lishyst.toml` ends in SIGNOFF OPEN, and signoff/lishyst_bank.toml and signoff/lishyst_core.toml end in SIGNOFF PASS. signoff/pending lists what is still open: the real-number model and its step-error row, the mirror-ratio fault that needs it, the datasheet, the missed stretch rows and the step aim. The wake-hold fault (tests/faults/wake_hold_latch.patch) and the cascode-bias fault in the bank's layout (tests/faults/cascode_bias.patch, which LVS fails) are planted and caught.
@@ -162,8 +185,9 @@ The macro is not signed off. `signoff run signoff/lishyst.toml` ends in SIGNOFF 
 |---|---|
 | netlist/ | one hand-written SPICE subcircuit per block, and the top level |
 | layout/ | the Magic scripts of the drawn bank and core |
-| benches/ | plain ngspice decks, one per bench, and the crossings configuration |
+| benches/ | plain ngspice decks, one per bench, the crossings configuration and the records configuration |
 | measure/ | the measurements that the benches' post commands run on the written waveforms, and the rule measurement of the drawn GDS |
 | tests/ | pytest tests of the measurements on synthetic waveforms and drawn test layouts, and the planted faults under tests/faults/ |
 | signoff/ | the locked limits, the project's configurations and the pending list |
-| doc/ | design review, design notes, recorded runs, and the layout views with their script |
+| model/ | the real-number model, its testbenches and the block decks of its model bench |
+| doc/ | design review, design notes, recorded runs, the layout views with their script, and the BER plot with its script under doc/plots/ |
