@@ -5,6 +5,7 @@ BANK := signoff/lishyst_bank.toml
 CORE := signoff/lishyst_core.toml
 REVIEW := signoff/lishyst_review.toml
 CROSSINGS := benches/crossings.toml
+RECORDS := benches/records.toml
 JOBS ?= $(shell nproc)
 
 RUNS := doc/runs
@@ -13,7 +14,7 @@ RUNS := doc/runs
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all function layout views deps test pytest signoff pending review-runs trip-window powerdown-input wake-pulse wake-strong crossings plots
+.PHONY: all function layout views deps test pytest signoff pending review-runs trip-window powerdown-input wake-pulse wake-strong crossings plots records records-corners ber-plot
 
 # whole slicer at typical: 16-bit pattern into the flop
 all: function
@@ -129,3 +130,30 @@ plots: layout
 	$(call plot_draw,wakeup,wakeup)
 	$(call plot_draw,mismatch,mismatch)
 	$(call plot_draw,step,model)
+
+# long noisy records on the real-number model at one corner, failures too
+# The model and noise benches come first, so the model's parameters and its noise share one run.
+CORNER ?= tt
+RECORD = $(RUNS)/records_$(CORNER).txt
+
+records: SHELL := /bin/bash
+records: .SHELLFLAGS := -o pipefail -ec
+records: layout
+	mkdir -p $(RUNS)
+	echo "# written by make $@ CORNER=$(CORNER) from signoff sim $(RECORDS) model noise and the model in Icarus" > $(RECORD)
+	start=$$(date +%s); \
+	signoff sim $(RECORDS) model noise --corner $(CORNER) --out build/records/$(CORNER) -j 2 2>&1 | tee -a $(RECORD); \
+	echo "benches took $$(( $$(date +%s) - start )) s" | tee -a $(RECORD); \
+	python3 -u -m measure.records --corner $(CORNER) --run build/records/$(CORNER) --out build/records/icarus_$(CORNER) \
+	  -j 3 2>&1 | tee -a $(RECORD)
+	$(MAKE) ber-plot
+
+records-corners:
+	$(MAKE) records CORNER=tt
+	$(MAKE) records CORNER=slow
+	$(MAKE) records CORNER=fast
+
+# BER against amplitude from every recorded corner
+ber-plot:
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	python3 doc/plots/ber.py doc/plots/ber.png $(sort $(wildcard $(RUNS)/records_*.txt))

@@ -143,8 +143,12 @@ module lishyst_model #(
   end
 
   // OUT follows the decision after the output delay of its edge
-  always @(high)
-    out <= #((high ? out_rise : out_fall) * 1e9) high;
+  // OUT takes the decision as it stands when the delay has passed, so a decision that flips back sooner
+  // leaves no pulse on OUT, as the buffer and inverters would swallow it.
+  always @(high) begin
+    #((high ? out_rise : out_fall) * 1e9);
+    out = high;
+  end
 
   initial out = 1'b0;
 

@@ -69,8 +69,10 @@ module lishyst_tb #(
     $fdisplay(waves, "time v(vdd) v(out) @iin[current] v(cmp) i(vdd)");
     $display("model: %s on %s, %0d points to %g s", PARAMETERS, STIMULUS, times.size(), times[$]);
 
-    // run to the last point, writing every step
-    now = 0.0;
+    // drive half a step off the model's sampling, so that their order never matters
+    drive(0.0);
+    #(STEP_NS / 2);
+    now = $realtime * 1e-9;
     while (now <= times[$]) begin
       drive(now);
       #(STEP_NS);
