@@ -14,7 +14,7 @@ from .waves import MeasureError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL = os.path.join(ROOT, "model")
-AMPLITUDES_UA = [1.02, 1.05, 1.1, 1.2, 1.5, 2.0]
+AMPLITUDES_UA = [1.02, 1.05, 1.06, 1.07, 1.08, 1.1, 1.2, 1.5, 2.0]
 NOISE_ROWS = {"noise_low": "low state, NMOS copy", "noise_high": "high state, PMOS copy"}
 
 # -ln(0.05): no event in N trials bounds the rate below 3.0 / N at 95 % confidence
