@@ -70,9 +70,9 @@ The locked rows come from `signoff run signoff/lishyst.toml` with the bank and c
 | highest OUT after release at 0.8 uA | 10 % of VDD | 0.012 % | fast | | extracted bank and core | CI |
 | release to OUT rising at 1.2 uA | 2 us | 1.64 us | slow | 0.36 us | extracted bank and core | CI |
 | OUT rising edges after release at 1.2 uA | 1 | 1 | every corner | | extracted bank and core | CI |
-| model step error against the transistors, larger of rise and fall | 20 % | 8.78 % | slow | 11.22 % | model against extracted bank and core | CI |
+| model step error against the transistors, larger of rise and fall | 20 % | 8.66 % | slow | 11.34 % | model against extracted bank and core | CI |
 
-The step reads 232/225 ns at tt and 199/210 ns at slow (rise/fall). The model's step error is 3.00 % at tt and 5.75 % at fast, and its parameters come from block runs on the same netlists at each corner (doc/notes/model.md). The stretch rows are missed: the step takes 268 ns against 150 ns, and the mismatch error is 7.9 % and 10.0 % against 6 %. Both stand in signoff/pending.
+The step reads 232/225 ns at tt and 199/210 ns at slow (rise/fall). The model's step error is 2.89 % at tt and 5.85 % at fast, and its parameters come from block runs on the same netlists at each corner (doc/notes/model.md). The stretch rows are missed: the step takes 268 ns against 150 ns, and the mismatch error is 7.9 % and 10.0 % against 6 %. Both stand in signoff/pending.
 
 The project's own configuration, signoff/lishyst_review.toml, holds the cases from the design reviews at the three corners, at the skewed process corners sf and fs (1.2 V, 27 C), and at six crossings where a margin was thinnest (fs at 1.08 V and -20 C, fs at 1.08 V and 85 C, fs at 1.32 V and 85 C, sf at 1.32 V and 85 C, ss at 1.08 V and 85 C, and ff at 1.32 V and 85 C with the passives at wcs). A row without a corner list holds at all eleven. Every figure in this table comes from the CI run, with the bank and core extracted.
 
@@ -126,23 +126,18 @@ Two of the project's own aims for margin are recorded here. Power-down is within
 
 ### Long records on the model
 
-The long records run the real-number model (model/lishyst.sv) in Icarus through 100,000 random bits at each input amplitude and through 5000 power-down releases at 0.8 uA, with input noise taken from the transistors. benches/records.toml runs the model bench and the noise bench at one corner, so the model's parameters and the noise come from one run, and model/records_tb.sv then drives the model.
+The long records run the real-number model in Icarus through 100,000 random bits at 2 us a bit at each input amplitude, and through 5000 power-down releases at 0.8 uA, with input noise from a `.noise` run of the conveyor and copies at the same corner (benches/noise.sp and benches/records.toml, run "records"). The datasheet describes the method. The noise densities come from the transistors with the bank and core extracted, and every other figure from the model.
 
-The noise bench (benches/noise.sp) holds CMP at its trip, which an open-loop sweep finds as in the trip window bench, and runs .noise from the input source of the benches (10 MOhm and 1 pF) to the current into CMP. It runs once with the NMOS copy switched into CMP (low state) and once with the PMOS copy (high state). The input-referred density is flat up to about 1 MHz and rises above it only because the conveyor's gain falls there, while the noise current into CMP stays flat. The records therefore take the density at 1 MHz, the larger of the two states, as one-sided white noise at the model's input, where the model's own conveyor poles filter it. Each 5 ns model step gets one Gaussian sample with sigma = density * sqrt(1 / (2 * step)). ngspice devices are silent in transient, so this noise is an estimate from .noise.
+| figure | tt | slow | fast |
+|---|---|---|---|
+| input noise at 1 MHz, low and high state | 1.58, 1.65 pA/sqrt(Hz) | 1.49, 1.57 pA/sqrt(Hz) | 1.68, 1.74 pA/sqrt(Hz) |
+| input noise over 100 kHz to 10 MHz, low and high state | 13.5, 14.9 nA rms | 11.4, 12.5 nA rms | 16.9, 18.9 nA rms |
+| BER at 1.02 uA | 0.499 | 0.489 | 0.499 |
+| BER at 1.05 to 1.08 uA | 0.500 to 0.104 | 0.250 | 0.250 |
+| BER at 1.1, 1.2, 1.5 and 2 uA | below 3.0e-5 | below 3.0e-5 | below 3.0e-5 |
+| false wake-ups at 0.8 uA over 0.1 s of listening | none, below 30 per s | none, below 30 per s | none, below 30 per s |
 
-Bits are 2 us long with 10 ns edges, +A for a 1 and -A for a 0. OUT is sampled mid-bit, as the flop would, and compared with the bit sent in that bit. Two lead-in zeros are not judged. After each release the rising edges of OUT are counted over a 20 us listen window. A count of zero is given as the 95 % upper bound, 3.0 divided by the bits or by the listening time. The BER and wake-up figures come from the model, and the noise figures from the transistors with the bank and core extracted and the conveyor and output block from their schematics (run "records").
-
-| figure | tt | slow | fast | from |
-|---|---|---|---|---|
-| input noise at 1 MHz, low and high state | 1.58, 1.65 pA/sqrt(Hz) | 1.49, 1.57 pA/sqrt(Hz) | 1.68, 1.74 pA/sqrt(Hz) | transistors, .noise |
-| input noise over 100 kHz to 10 MHz, low and high state | 13.5, 14.9 nA rms | 11.4, 12.5 nA rms | 16.9, 18.9 nA rms | transistors, .noise |
-| model thresholds Ith+, Ith- | +1.019, -1.012 uA | +1.013, -1.013 uA | +1.030, -0.983 uA | model bench |
-| BER at 1.02 uA | 0.499 | 0.489 | 0.499 | model |
-| BER at 1.05 uA | 0.499 | 0.250 | 0.250 | model |
-| BER at 1.1, 1.2, 1.5 and 2 uA | below 3.0e-5 | below 3.0e-5 | below 3.0e-5 | model |
-| false wake-ups at 0.8 uA over 0.1 s of listening | 0, below 30 per s | 0, below 30 per s | 0, below 30 per s | model |
-
-The BER falls from about one half to nothing between 1.05 and 1.1 uA at every corner, and noise plays almost no part in that. On the model's tt parameters CMP must travel about 0.35 V on 96 fF (rising) or 142 fF (falling) before it trips. At 1.05 uA the net current into CMP is 31 nA rising and 38 nA falling, so a decision takes 1.1 to 1.3 us after the conveyor's delay of about 100 ns, which is later than the middle of the bit. At 1.1 uA the net current is 80 and 88 nA and the decision takes 0.4 to 0.6 us. At slow only the falling decision is late at 1.05 uA, because the trip sits 0.43 V below the high resting level of CMP, and at fast only the rising one, so a quarter of the bits fail there. At fast, 1.02 uA lies below the model's Ith+ of 1.030 uA and OUT never rises. At 2 us a bit the slicer therefore needs 5 to 10 % of overdrive beyond Iref. doc/plots/ber.png plots the BER against the amplitude, with the zero-error points drawn as their bounds.
+The bit error rate falls to nothing between 1.08 and 1.1 uA at every corner. Near the thresholds the decision takes longer than half a bit, because CMP charges with the small net current, so at 2 us a bit the slicer needs an input 10 % beyond Iref. Noise plays almost no part at these amplitudes.
 
 doc/design_review.rst lists every review finding with the run that covers it. doc/notes/ keeps each design failure met so far with its cause and fix, and doc/runs/ keeps the recorded runs.
 
@@ -176,11 +171,11 @@ CI runs `bash .ci/run`, which installs its Debian packages and then calls `make 
 
 While you design, run one bench at one corner, for example `signoff sim signoff/lishyst.toml step --corner tt`. The review runs are make targets (`make review-runs`, or `trip-window`, `powerdown-input`, `wake-pulse` and `wake-strong` alone), and their output is written to doc/runs/. `make crossings` runs the short benches once at the 15 crossings of supply, temperature, process and passives in benches/crossings.toml and records the output in doc/runs/crossings.txt, failures too. It takes about 4 minutes on 8 cores and is not part of CI.
 
-`make records` runs the long records on the model at tt (`make records CORNER=slow` at another corner, `make records-corners` at all three) and records the output in doc/runs/records_CORNER.txt, failures too. It then redraws doc/plots/ber.png from every record with `make ber-plot`, which installs matplotlib if it is missing. A corner takes about 30 minutes on 3 cores, of which the model and noise benches take 1.5 minutes and the Icarus runs the rest, and it is not part of CI.
+`make records` runs the long records on the model at tt (`make records CORNER=slow` at another corner, `make records-corners` at all three) and records the output in doc/runs/records_CORNER.txt, failures too. It then redraws doc/plots/ber.png from every record with `make ber-plot`, which installs matplotlib if it is missing. A corner takes about 42 minutes on 3 cores with the three corners run at once on 8 cores, of which the model and noise benches take 1.5 minutes and the Icarus runs the rest, and it is not part of CI.
 
 ## Status
 
-The macro is not signed off. `signoff run signoff/lishyst.toml` ends in SIGNOFF OPEN, and signoff/lishyst_bank.toml and signoff/lishyst_core.toml end in SIGNOFF PASS. signoff/pending lists what is still open: the real-number model and its step-error row, the mirror-ratio fault that needs it, the datasheet, the missed stretch rows and the step aim. The wake-hold fault (tests/faults/wake_hold_latch.patch) and the cascode-bias fault in the bank's layout (tests/faults/cascode_bias.patch, which LVS fails) are planted and caught.
+`signoff run` ends in SIGNOFF PASS on all four configurations (run CI). Every locked row is met with the bank and core extracted, including the model's step error, and every planted fault is caught: the wake-hold slip (tests/faults/wake_hold_latch.patch, by wake_hold), the mirror-ratio slip in the bank's ICN copy (tests/faults/mirror_ratio.patch, by threshold_typical_pos on the transistors and by the model's Ith+ row), and the cascode gate on the wrong bias in the bank's layout (tests/faults/cascode_bias.patch, by LVS). signoff/pending lists what stays open: the two locked stretch rows and the project's 250 ns step aim, which are missed and gate nothing, and one labelling fault of the sign-off tool.
 
 ## Files
 

@@ -47,14 +47,14 @@ Figures hold at Iref = 1 uA and untrimmed unless the conditions say otherwise. T
 | release to OUT rising | 1.2 uA input | 1.48 us typ, 1.64 us max | 2 us | tt, slow | extracted | plots, CI |
 | OUT rising edges after release | 1.2 uA input | 1 | 1 | every corner | extracted | CI |
 | CMP trip to the nearer edge of its window | | 0.103 V | at least 0.1 V | fs, 1.08 V, -20 C | extracted | CI |
-| model step error against the transistors | larger of rise and fall | 3.0 % typ, 8.8 % max | 20 % | tt, slow | model against extracted | CI |
+| model step error against the transistors | larger of rise and fall | 2.9 % typ, 8.7 % max | 20 % | tt, slow | model against extracted | CI |
 
 | run | what was run |
 |---|---|
 | CI | `bash .ci/run` on a clean clone, which calls `make test`: both layouts built, then `signoff run` on every configuration in signoff/ |
 | plots | `make plots`, recorded in doc/runs/plots.txt |
 | crossings | `make crossings`, recorded in doc/runs/crossings.txt |
-| records | `make records`, recorded in doc/runs/records.txt |
+| records | `make records CORNER=tt`, `slow` and `fast`, recorded in doc/runs/records_tt.txt, records_slow.txt and records_fast.txt |
 
 The locked threshold rows hold at tt only. At the other corners the systematic error grows at the ends of the Iref range: at fast it reaches -4.0 % (Ith-) at 0.5 uA and +4.5 % (Ith+) at 4 uA, and at slow +2.3 % (Ith-) at 4 uA (run plots). Within 1 to 3 uA it stays within 3.1 % at every corner.
 
@@ -94,7 +94,7 @@ model/lishyst.sv is a real-number SystemVerilog model of the whole slicer for sy
 
 The model reads its parameters from a file (module parameter PARAMETERS), with one `name value` line each in SI units. The model bench writes that file at each corner from block runs on the corner's netlists: `signoff sim signoff/lishyst.toml model --corner tt` leaves it as spec/model/tt/lishyst.par in its output folder. The model stops with an error when the file is missing, a line is garbled, or a parameter is missing, repeated or out of order.
 
-| parameter | meaning | tt value |
+| parameter | meaning | tt value (run records) |
 |---|---|---|
 | icn, icp | copy currents through the switches, CMP at the trip | 1.0044 uA, 1.0048 uA |
 | offset, gain_pos, gain_neg | conveyor output = offset + gain x input | 3.2 nA, 0.983, 0.996 |
@@ -109,7 +109,23 @@ The model reads its parameters from a file (module parameter PARAMETERS), with o
 
 The thresholds follow from the copies and the conveyor: Ith+ = (icn - offset) / gain_pos and Ith- = -(icp + offset) / gain_neg. Between decisions CMP rests where the copies and the conveyor's output are in triode, and that level rises with the input toward the threshold. A decision charges CMP from there to the trip, so its time is t = Cp dV / di after the conveyor's delay, with di the net current of the input and the copy. Power-down forces OUT low. After release, CMP is clamped to VSS and OUT held low for the hold time. The model holds at the Iref of its parameter file. It does not model mismatch, noise or the supply's own dependence, and it takes its resting levels and output delay at the step bench's input of +/-2 Iref.
 
-MODEL_RECORDS
+### Long records
+
+The model runs records that are too long for the transistors (run records). Each record sends 100,000 random bits (seed 1) at 2 us a bit, +A for a 1 and -A for a 0 with 10 ns edges, and samples OUT in the middle of each bit, as a flop on OUT would. Gaussian white noise is added at the input. Its density is the larger of the two loop states' input-referred noise at 1 MHz from a `.noise` run of the conveyor and the copies at the same corner (benches/noise.sp), so it is an estimate from `.noise` and not a transient noise simulation. The model's conveyor poles filter it as the conveyor would. For the false wake-up rate, the model is powered down and released 5000 times with a constant 0.8 uA input and noise, and the rising edges of OUT are counted over a 20 us listen window after each release. A count of zero is given as its 95 % upper bound, 3.0 divided by the bits or the listening time.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| input noise density at 1 MHz (transistors, .noise) | 1.65 pA/sqrt(Hz) | 1.57 pA/sqrt(Hz) | 1.74 pA/sqrt(Hz) |
+| model thresholds Ith+, Ith- | 1.019, -1.012 uA | 1.013, -1.013 uA | 1.030, -0.983 uA |
+| BER at A = 1.02 uA | 0.499 | 0.489 | 0.499 |
+| BER at A = 1.05, 1.06, 1.07 uA | 0.500, 0.500, 0.497 | 0.250 | 0.250 |
+| BER at A = 1.08 uA | 0.104 | 0.250 | 0.250 |
+| BER at A = 1.1, 1.2, 1.5 and 2 uA | no errors, below 3.0e-5 | no errors, below 3.0e-5 | no errors, below 3.0e-5 |
+| false wake-ups at 0.8 uA in 0.1 s of listening | none, below 30 per s | none, below 30 per s | none, below 30 per s |
+
+![bit error rate against amplitude](plots/ber.png)
+
+The bit error rate falls from one half to nothing between 1.05 and 1.1 uA at every corner, and the noise plays almost no part in it. Near the threshold the net current into CMP is small, so the decision comes later than the middle of the bit. At tt and A = 1.08 uA the net current is about 60 nA, and CMP needs about 0.6 us to travel the 0.36 V from its resting level to the trip on 96 fF, after the conveyor's delay of 100 ns. At slow only the falling decisions are late below 1.1 uA, and at fast only the rising ones, so a quarter of the bits fail. At 2 us a bit you therefore need an input at least 10 % beyond Iref. The input noise over 100 kHz to 10 MHz is 13.5 to 18.9 nA rms, against the 200 nA between a 0.8 uA input and Ith+, so no false wake-up is seen.
 
 ## Layout
 
@@ -130,9 +146,9 @@ The bank holds the reference diode, the two threshold copies and their cascodes 
 
 **Input.** Drive IN from a current source. The verified case is a source of 10 MOhm with 1 pF. IN sits near 0.32 V (tt) at zero input. In power-down a positive input is sunk to VSS and a negative one is drawn through a diode, so IN stays above -0.3 V at -2 uA.
 
-**Power-down timing.** Raise PD to power down. OUT falls within a few tens of ns. On release, OUT is held low while an internal timer runs (0.73 to 1.23 us over the corners, model bench), and then follows the input. A PD pulse of 100 ns is enough to reset the timer (CI, review configuration). Allow 2 us after release before you rely on OUT.
+**Power-down timing.** Raise PD to power down, and OUT is forced low. On release, OUT is held low while an internal timer runs (0.73 to 1.23 us over the corners, model bench), and then follows the input. A PD pulse of 100 ns is enough to reset the timer (CI, review configuration). Allow 2 us after release before you rely on OUT.
 
-**Sampling OUT.** OUT is asynchronous. Sample it with a flop clocked at least 300 ns after the input can have crossed a threshold, for example mid-bit at bit times above 600 ns. The verified load is the D input of one sg13g2_dfrbp_1 with its clock held low between samples.
+**Sampling OUT.** OUT is asynchronous, and its delay grows as the input's overdrive beyond the threshold shrinks, because CMP charges with the net current (t = Cp dV / di). For a step to +/-2 Iref OUT settles within 300 ns. Near the thresholds it takes longer, so leave enough time between the input edge and the sampling clock for the smallest overdrive you need (see the long records). The verified load is the D input of one sg13g2_dfrbp_1.
 
 ## Known limits
 

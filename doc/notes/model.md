@@ -8,9 +8,9 @@ The model bench (`model` in signoff/lishyst.toml) takes every parameter of model
 | second | two equal poles | rises with the input to the level at 0.9 Iref | resting level to trip | 11.7 / 17.4 / 9.2 % |
 | third | two equal poles | as above | 0.9 Iref level to trip | 10.3 / 16.6 / 5.3 % |
 | fourth | equal poles, their number from the spread of the step | as above | as above | 6.3 / 6.2 / 8.1 % |
-| final | as above | as above | as above | 3.0 / 8.8 / 5.8 % |
+| final | as above | as above | as above | 2.9 / 8.7 / 5.9 % |
 
-Each row comes from `signoff sim signoff/lishyst.toml model` at the named corners, with the bank and core extracted.
+Each row comes from `signoff sim signoff/lishyst.toml model` at tt, slow and fast, with the bank and core extracted. The final row is from the CI run. It also has OUT follow the decision only once the output delay has passed, and the testbench drive the input half a step off the model's sampling, which moved each figure by less than 0.2 %.
 
 ## Clamped node against a lagging input
 
