@@ -207,7 +207,7 @@ class Run:
 
 
 def extract(run, vdd, iref, low, high, edge):
-    """Every parameter of the model from block runs."""
+    """Every parameter of the model from block runs, and the voltage at the IREF pin."""
     # vdd and iref come from the corner's header
     trip = echoed(run.template("trip", {}), ["hold", "trip_up", "trip_down", "i_powerdown", "i_active"])
     v_trip = (trip["trip_up"] + trip["trip_down"]) / 2
@@ -215,7 +215,7 @@ def extract(run, vdd, iref, low, high, edge):
     knee = KNEE * iref
     dc = echoed(run.template("blocks_dc", {"i_low": low, "i_high": high, "i_knee_pos": knee, "i_knee_neg": -knee,
                                            "v_trip": v_trip}),
-                ["in_zero", "v_low", "v_low_knee", "v_high", "v_high_knee", "conveyor_zero", "conveyor_pos",
+                ["in_zero", "iref_pin", "v_low", "v_low_knee", "v_high", "v_high_knee", "conveyor_zero", "conveyor_pos",
                  "conveyor_neg", "icn", "icp"])
     if not dc["v_low"] <= dc["v_low_knee"] < v_trip < dc["v_high_knee"] <= dc["v_high"]:
         raise MeasureError(f"CMP rests at {dc['v_low']:.3f}, {dc['v_low_knee']:.3f}, {dc['v_high_knee']:.3f} and "
@@ -272,7 +272,7 @@ def extract(run, vdd, iref, low, high, edge):
 
     values.update({"out_rise": output["out_rise"], "out_fall": output["out_fall"], "hold": trip["hold"],
                    "i_active": trip["i_active"], "i_powerdown": trip["i_powerdown"]})
-    return values
+    return values, dc["iref_pin"]
 
 
 def write_stimulus(path, points):
@@ -358,7 +358,7 @@ def figures(path, options):
 
     # parameters from the blocks
     run = Run(folder, os.environ["SIGNOFF_HEADER"], options["netlist"], stdcells)
-    values = extract(run, vdd, iref, low, high, edge_time(points))
+    values, iref_pin = extract(run, vdd, iref, low, high, edge_time(points))
     parameters = os.path.join(folder, "lishyst.par")
     write_parameters(parameters, values)
 
@@ -382,4 +382,5 @@ def figures(path, options):
         "poles_fall": values["poles_fall"],
         "v_trip": values["v_trip"],
         "hold_us": values["hold"] * 1e6,
+        "iref_pin_v": iref_pin,
     }

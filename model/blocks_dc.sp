@@ -56,6 +56,8 @@ let vt = v(srct)
 alter Vretf dc = vf
 alter Vrett dc = vt
 echo "in_zero = $&vt"
+let pin = v(iref_free)
+echo "iref_pin = $&pin"
 
 * resting levels at the step's input levels and just inside the thresholds
 alter Iinf dc = low_input

@@ -167,7 +167,7 @@ make          # the whole slicer at typical: the function bench at tt, which pri
 make test     # installs pytest, runs the measurement tests, builds both layouts, runs signoff on all four configurations, and prints signoff/pending
 ```
 
-CI runs `bash .ci/run`, which installs its Debian packages and then calls `make test`. Whole runs on a clean clone took 433 to 492 s on 8 cores, most of it the 30 mismatch samples at five corners.
+CI runs `bash .ci/run`, which installs its Debian packages and then calls `make test`. The last whole run on a clean clone took 686 s on 8 cores. The 30 mismatch samples at five corners take most of it, and the model bench about 2 minutes at each corner where it runs.
 
 While you design, run one bench at one corner, for example `signoff sim signoff/lishyst.toml step --corner tt`. The review runs are make targets (`make review-runs`, or `trip-window`, `powerdown-input`, `wake-pulse` and `wake-strong` alone), and their output is written to doc/runs/. `make crossings` runs the short benches once at the 15 crossings of supply, temperature, process and passives in benches/crossings.toml and records the output in doc/runs/crossings.txt, failures too. It takes about 4 minutes on 8 cores and is not part of CI.
 
@@ -175,7 +175,7 @@ While you design, run one bench at one corner, for example `signoff sim signoff/
 
 ## Status
 
-`signoff run` ends in SIGNOFF PASS on all four configurations (run CI). Every locked row is met with the bank and core extracted, including the model's step error, and every planted fault is caught: the wake-hold slip (tests/faults/wake_hold_latch.patch, by wake_hold), the mirror-ratio slip in the bank's ICN copy (tests/faults/mirror_ratio.patch, by threshold_typical_pos on the transistors and by the model's Ith+ row), and the cascode gate on the wrong bias in the bank's layout (tests/faults/cascode_bias.patch, by LVS). signoff/pending lists what stays open: the two locked stretch rows and the project's 250 ns step aim, which are missed and gate nothing, and one labelling fault of the sign-off tool.
+`signoff run` ends in SIGNOFF PASS on all four configurations (run CI). Every locked row is met with the bank and core extracted, including the model's step error, and every planted fault is caught: the wake-hold slip (tests/faults/wake_hold_latch.patch, by wake_hold), the mirror-ratio slip in the bank's ICN copy (tests/faults/mirror_ratio.patch, by threshold_typical_pos on the transistors at 14.6 % and by the model's Ith+ row at 14.8 %), and the cascode gate on the wrong bias in the bank's layout (tests/faults/cascode_bias.patch, by LVS). signoff/pending lists what stays open: the two locked stretch rows and the project's 250 ns step aim, which are missed and gate nothing, and one labelling fault of the sign-off tool.
 
 ## Files
 

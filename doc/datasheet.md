@@ -2,7 +2,7 @@
 
 lishyst slices the baseband current of a duty-cycled wake-up radio into a logic level. It compares a bidirectional input current with two thresholds, +Iref and -Iref, which only the reference current sets. OUT goes high when the input rises above +Iref and low when it falls below -Iref, and in between it keeps its state. The macro is built on IHP SG13G2 with sg13_lv MOS devices only, runs from 1.08 to 1.32 V and draws under 10 uA at 1.2 V. Between listen windows you power it down, and it wakes with OUT held low.
 
-The input current enters a class-AB current conveyor, which holds IN at low impedance and delivers the same current into a high-impedance comparison node (CMP). A bank of cascoded mirrors copies Iref twice. A switch pair driven by the output passes the NMOS copy into CMP while OUT is low and the PMOS copy while OUT is high, so the loop regenerates and the hysteresis is exactly two copies of Iref wide. A follower buffer and two inverters drive OUT. The technique follows Chong and Smith, "A CMOS current comparator with well-controlled hysteresis".
+The input current enters a class-AB current conveyor, which holds IN at low impedance and delivers the same current into a high-impedance comparison node (CMP). A bank of cascoded mirrors copies Iref twice. A switch pair driven by the output passes the NMOS copy into CMP while OUT is low and the PMOS copy while OUT is high, so the loop regenerates and the two copies of Iref set the thresholds. A follower buffer and two inverters drive OUT. The technique follows Chong and Smith, "A CMOS current comparator with well-controlled hysteresis".
 
 ## Pins
 
@@ -68,7 +68,7 @@ Both thresholds track Iref from 0.5 to 4 uA.
 
 ![threshold error against Iref](plots/thresholds.png)
 
-The mismatch spread of 30 fixed-seed samples at tt gives a 3-sigma threshold error of 7.7 % (Ith+) and 9.1 % (Ith-) about the mean (run plots).
+Over 30 fixed-seed mismatch samples at tt, the threshold error reaches 7.7 % (Ith+) and 9.1 % (Ith-) at the mean plus 3 sigma (run plots).
 
 ![mismatch spread](plots/mismatch.png)
 
@@ -142,11 +142,11 @@ The bank holds the reference diode, the two threshold copies and their cascodes 
 
 ## Integration
 
-**Reference.** Source Iref into IREF from a current source. At Iref = 1 uA the pin sits at 0.54 V at tt, 0.67 V at slow and 0.40 V at fast (operating point of the model bench's block deck), so at 1.08 V the source has about 0.4 V of room. The pin feeds the bank's stacked NMOS diodes through a transmission gate. In power-down the gate isolates the pin, so a source that stays on drives IREF toward VDD. Switch the reference off together with PD, as the power-down figure assumes.
+**Reference.** Source Iref into IREF from a current source. At Iref = 1 uA the pin sits at 0.54 V at tt, 0.67 V at slow and 0.40 V at fast (the model bench's iref_pin_v, run CI), so at 1.08 V the source has about 0.4 V of room. The pin feeds the bank's stacked NMOS diodes through a transmission gate. In power-down the gate isolates the pin, so a source that stays on drives IREF toward VDD. Switch the reference off together with PD, as the power-down figure assumes.
 
-**Input.** Drive IN from a current source. The verified case is a source of 10 MOhm with 1 pF. IN sits near 0.32 V (tt) at zero input. In power-down a positive input is sunk to VSS and a negative one is drawn through a diode, so IN stays above -0.3 V at -2 uA.
+**Input.** Drive IN from a current source. The verified case is a source of 10 MOhm with 1 pF. IN sits near 0.32 V (tt) at zero input. In power-down a positive input is sunk to VSS and a negative one is drawn through a diode, so IN stays above -0.3 V at -2 uA (-0.218 V at slow, run CI).
 
-**Power-down timing.** Raise PD to power down, and OUT is forced low. On release, OUT is held low while an internal timer runs (0.73 to 1.23 us over the corners, model bench), and then follows the input. A PD pulse of 100 ns is enough to reset the timer (CI, review configuration). Allow 2 us after release before you rely on OUT.
+**Power-down timing.** Raise PD to power down, and OUT is forced low. On release, OUT is held low while an internal timer runs (0.73 us at fast to 1.23 us at slow, model bench of run records), and then follows the input. A PD pulse of 100 ns is enough to reset the timer (CI, review configuration). Allow 2 us after release before you rely on OUT.
 
 **Sampling OUT.** OUT is asynchronous, and its delay grows as the input's overdrive beyond the threshold shrinks, because CMP charges with the net current (t = Cp dV / di). For a step to +/-2 Iref OUT settles within 300 ns. Near the thresholds it takes longer, so leave enough time between the input edge and the sampling clock for the smallest overdrive you need (see the long records). The verified load is the D input of one sg13g2_dfrbp_1.
 
