@@ -167,7 +167,7 @@ make          # the whole slicer at typical: the function bench at tt, which pri
 make test     # installs pytest, runs the measurement tests, builds both layouts, runs signoff on all four configurations, and prints signoff/pending
 ```
 
-CI runs `bash .ci/run`, which installs its Debian packages and then calls `make test`. The last whole run on a clean clone took 686 s on 8 cores. The 30 mismatch samples at five corners take most of it, and the model bench about 2 minutes at each corner where it runs.
+CI runs `bash .ci/run`, which installs its Debian packages and then calls `make test`. The last two whole runs on a clean clone took 686 and 693 s on 8 cores. The 30 mismatch samples at five corners take most of it, and the model bench about 2 minutes at each corner where it runs.
 
 While you design, run one bench at one corner, for example `signoff sim signoff/lishyst.toml step --corner tt`. The review runs are make targets (`make review-runs`, or `trip-window`, `powerdown-input`, `wake-pulse` and `wake-strong` alone), and their output is written to doc/runs/. `make crossings` runs the short benches once at the 15 crossings of supply, temperature, process and passives in benches/crossings.toml and records the output in doc/runs/crossings.txt, failures too. It takes about 4 minutes on 8 cores and is not part of CI.
 
