@@ -18,7 +18,7 @@ module records_tb #(
 
   localparam real BIT_NS = 2000.0;
   localparam real EDGE_NS = 10.0;
-  localparam integer LEAD = 2;
+  localparam integer LEADING = 2;
   localparam integer SCALE = 1000000;
 
   real iin = 0.0;
@@ -38,10 +38,10 @@ module records_tb #(
     .iin(iin), .pd(pd), .out(out), .cmp(cmp), .isupply(isupply)
   );
 
-  // input of bit k, with LEAD zeros ahead of the pattern
+  // input of bit k, with LEADING zeros ahead of the pattern
   function automatic real level(input integer index);
-    if (index < LEAD) return -AMPLITUDE;
-    return pattern[index - LEAD] ? AMPLITUDE : -AMPLITUDE;
+    if (index < LEADING) return -AMPLITUDE;
+    return pattern[index - LEADING] ? AMPLITUDE : -AMPLITUDE;
   endfunction
 
   initial begin
@@ -80,16 +80,16 @@ module records_tb #(
     $display("records: noise density %.4e A/sqrt(Hz) one-sided, sigma %.4e A per step", DENSITY, sigma);
 
     if (MODE == "bits") begin
-      // send each bit with its edge at the start and judge OUT mid-bit, the lead-in bits unjudged
+      // send each bit with its edge at the start and judge OUT mid-bit, the leading zeros unjudged
       from = -AMPLITUDE;
       to = -AMPLITUDE;
-      for (integer k = 0; k < LEAD + BITS; k++) begin
+      for (integer k = 0; k < LEADING + BITS; k++) begin
         #(k * BIT_NS - $realtime);
         from = to;
         to = level(k);
         edge_start = $realtime;
         #(BIT_NS / 2);
-        if (k >= LEAD) begin
+        if (k >= LEADING) begin
           judged++;
           if (to > 0) ones++;
           if (out !== (to > 0)) errors++;
