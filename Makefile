@@ -14,12 +14,22 @@ RUNS := doc/runs
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all function layout views deps test pytest signoff pending review-runs trip-window powerdown-input wake-pulse wake-strong crossings plots records records-corners ber-plot
+# Python environment of every recipe
+# The benches' post commands call python3, so the environment's bin leads PATH for signoff too.
+# It is made from the first python3 on PATH without it and sees that Python's packages, where klayout is.
+VENV := $(CURDIR)/build/venv
+PYTHON := $(VENV)/bin/python3
+SYSTEM_PATH := $(subst $(VENV)/bin:,,$(PATH))
+SYSTEM_PYTHON := $(or $(shell PATH='$(SYSTEM_PATH)'; command -v python3),python3)
+export PATH := $(VENV)/bin:$(SYSTEM_PATH)
+PYTHON_PACKAGES := pytest matplotlib
+
+.PHONY: all function layout views tools python deps test pytest signoff pending review-runs trip-window powerdown-input wake-pulse wake-strong crossings plots records records-corners ber-plot
 
 # whole slicer at typical: 16-bit pattern into the flop
 all: function
 
-function:
+function: layout python
 	signoff sim $(CONFIG) function --corner tt --out build/signoff/function
 
 # drawn cells, from their Magic scripts, into build/layout
@@ -34,28 +44,38 @@ build/layout/%.gds: layout/%.tcl
 	test -s $@
 
 # PNG views of the drawn cells, committed under doc
-PYTHON ?= $(or $(PYTHON_EXE),python3)
-
 views: $(DRAWN:%=doc/%.png)
 
-doc/%.png: build/layout/%.gds doc/draw_cell.py
-	$(PYTHON) doc/draw_cell.py $< $@
+doc/%.png: build/layout/%.gds doc/draw_cell.py | python
+	python3 doc/draw_cell.py $< $@
 
 # tools and packages the tests use
-deps:
+deps: tools python
+
+tools:
 	@for tool in ngspice magic iverilog vvp signoff python3; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not installed"; exit 1; }; done
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "error: no ihp-sg13g2 kit under PDK_ROOT ($$PDK_ROOT)"; exit 1; }
-	python3 -m pip install --quiet --disable-pip-version-check pytest
-	python3 -c "import klayout.db" 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check klayout
-	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check matplotlib
+
+python: $(VENV)/ready
+
+# The environment is marked ready only once its packages are in, so a failed install is made again.
+$(VENV)/ready:
+	@$(SYSTEM_PYTHON) -c "import klayout.db" 2>/dev/null || { \
+	  echo "error: $(SYSTEM_PYTHON) cannot import klayout.db, so install the klayout Python module for it"; exit 1; }
+	rm -rf $(VENV)
+	$(SYSTEM_PYTHON) -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PYTHON_PACKAGES)
+	$(PYTHON) -c "import klayout.db, pytest, matplotlib"
+	touch $@
 
 test: deps pytest signoff pending
 
-pytest:
+# pytest exits with 5 when it collects no test, which fails here like any other status
+pytest: python
 	python3 -m pytest -v tests
 
-signoff: layout
+signoff: layout python
 	signoff run $(CONFIG) -j $(JOBS)
 	signoff run $(BANK) -j $(JOBS)
 	signoff run $(CORE) -j $(JOBS)
@@ -74,20 +94,20 @@ endef
 
 review-runs: trip-window powerdown-input wake-pulse wake-strong
 
-trip-window:
+trip-window: layout python
 	$(call record,trip_window,trip_window)
 
-powerdown-input:
+powerdown-input: layout python
 	$(call record,powerdown_input,powerdown_input)
 
-wake-pulse:
+wake-pulse: layout python
 	$(call record,wake_pulse,wake_pulse)
 
-wake-strong:
+wake-strong: layout python
 	$(call record,wake_rise,wake_strong)
 
 # short benches once at every crossing of the supply, temperature and process ranges, failures too
-crossings:
+crossings: layout python
 	mkdir -p $(RUNS)
 	echo "# written by make $@ from signoff sim $(CROSSINGS) at every corner of that file" > $(RUNS)/crossings.txt
 	signoff sim $(CROSSINGS) function thresholds step powerdown wake_hold wake_rise trip_window \
@@ -113,8 +133,7 @@ define plot_draw
 	$(DRAW)/$(1).py $(PLOTS)/$(2) doc/plots/$(1).png $(3) 2>&1 | tee -a $(PLOTS_RECORD)
 endef
 
-plots: layout
-	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check matplotlib
+plots: layout python
 	mkdir -p $(RUNS)
 	echo "# written by make $@ from signoff sim $(CONFIG) and doc/plots/*.py, bank and core extracted" > $(PLOTS_RECORD)
 
@@ -138,7 +157,7 @@ RECORD = $(RUNS)/records_$(CORNER).txt
 
 records: SHELL := /bin/bash
 records: .SHELLFLAGS := -o pipefail -ec
-records: layout
+records: layout python
 	mkdir -p $(RUNS)
 	echo "# written by make $@ CORNER=$(CORNER) from signoff sim $(RECORDS) model noise and the model in Icarus" > $(RECORD)
 	start=$$(date +%s); \
@@ -154,6 +173,5 @@ records-corners:
 	$(MAKE) records CORNER=fast
 
 # BER against amplitude from every recorded corner
-ber-plot:
-	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check matplotlib
+ber-plot: python
 	python3 doc/plots/ber.py doc/plots/ber.png $(sort $(wildcard $(RUNS)/records_*.txt))
