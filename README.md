@@ -21,6 +21,27 @@ Every block is a transistor netlist. The mirror bank and the comparator core are
 
 A current pushed into IN enters the conveyor's X node, one NMOS gate-source voltage above VSS. The conveyor folds each of its two paths once and delivers +Iin into CMP. In the low state SW is high, so the bank's NMOS copy of Iref (ICN) sinks from CMP through the core's switch while its PMOS copy (ICP) is steered to VSS. When the input exceeds +Iref, CMP rises, the two-follower buffer moves BUF, inv1 pulls SW low and the PMOS copy is switched into CMP. The loop holds until the input falls below -Iref. OUT is high above +Iref and low below -Iref.
 
+## Running it
+
+You need ngspice, Magic, Icarus Verilog, the IHP SG13G2 PDK under PDK_ROOT, a python3 that can import the klayout module, and the sign-off command `signoff`, which the project relies on and does not contain. The runs in this README were made with ngspice-45, Magic 8.3.629, Icarus Verilog 13.0, signoff 1.6c and the PDK installed at $PDK_ROOT/ihp-sg13g2, which carries no release number (the latest section of its changelog is "Unreleased", dated 2024-10-14). `signoff` judges every row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+Two commands do all the set-up and the work:
+
+```
+make          # builds both layouts and the Python environment, then runs the function bench at tt, which prints bits_right
+make test     # checks the tools, runs the measurement tests, builds both layouts, runs signoff on all four configurations, and prints signoff/pending
+```
+
+The first run makes a Python environment in build/venv from the first python3 on PATH and installs pytest and matplotlib into it. The environment sees that Python's own packages, so the klayout module stays importable, and the recipe stops with a message if it is not. Every recipe puts build/venv/bin first on PATH, because the benches' post commands call python3. Delete build/venv to make it again.
+
+`signoff sim` and `signoff run` label a run "schematic" whenever any cell of it comes from its schematic, which is also the case when the bank and core are extracted, so the tables below name the netlists of each figure themselves.
+
+CI runs `bash .ci/run`, which installs make, python3 and python3-venv from Debian, stops with a message if ngspice, Magic, Icarus, `signoff` or the PDK is missing, and then calls `make test`. The last two whole runs on a clean clone took 686 and 693 s on 8 cores. The 30 mismatch samples at five corners take most of it, and the model bench about 2 minutes at each corner where it runs.
+
+While you design, run one bench at one corner, for example `signoff sim signoff/lishyst.toml step --corner tt` after `make layout`. The review runs are make targets (`make review-runs`, or `trip-window`, `powerdown-input`, `wake-pulse` and `wake-strong` alone), and their output is written to doc/runs/. `make crossings` runs the short benches once at the 15 crossings of supply, temperature, process and passives in benches/crossings.toml and records the output in doc/runs/crossings.txt, failures too. It takes about 4 minutes on 8 cores and is not part of CI.
+
+`make records` runs the long records on the model at tt (`make records CORNER=slow` at another corner, `make records-corners` at all three) and records the output in doc/runs/records_CORNER.txt, failures too. It then redraws doc/plots/ber.png from every record with `make ber-plot`. A corner takes about 42 minutes on 3 cores with the three corners run at once on 8 cores, of which the model and noise benches take 1.5 minutes and the Icarus runs the rest, and it is not part of CI.
+
 ## Blocks
 
 | block | file | ports | function |
@@ -155,23 +176,6 @@ The bank holds one NMOS array (dummy, MN0, MN1, MN2, MN3, MN3, MN2, MN1, MN0, du
 | lishyst_bank | lishyst_core |
 |---|---|
 | ![lishyst_bank](doc/lishyst_bank.png) | ![lishyst_core](doc/lishyst_core.png) |
-
-## Running it
-
-You need a machine with ngspice, Magic, the klayout Python module, the IHP SG13G2 kit under PDK_ROOT and the sign-off command `signoff`, which the project relies on and does not contain. `signoff` judges every row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
-
-Two commands do all the set-up and the work:
-
-```
-make          # the whole slicer at typical: the function bench at tt, which prints bits_right
-make test     # installs pytest, runs the measurement tests, builds both layouts, runs signoff on all four configurations, and prints signoff/pending
-```
-
-CI runs `bash .ci/run`, which installs its Debian packages and then calls `make test`. The last two whole runs on a clean clone took 686 and 693 s on 8 cores. The 30 mismatch samples at five corners take most of it, and the model bench about 2 minutes at each corner where it runs.
-
-While you design, run one bench at one corner, for example `signoff sim signoff/lishyst.toml step --corner tt`. The review runs are make targets (`make review-runs`, or `trip-window`, `powerdown-input`, `wake-pulse` and `wake-strong` alone), and their output is written to doc/runs/. `make crossings` runs the short benches once at the 15 crossings of supply, temperature, process and passives in benches/crossings.toml and records the output in doc/runs/crossings.txt, failures too. It takes about 4 minutes on 8 cores and is not part of CI.
-
-`make records` runs the long records on the model at tt (`make records CORNER=slow` at another corner, `make records-corners` at all three) and records the output in doc/runs/records_CORNER.txt, failures too. It then redraws doc/plots/ber.png from every record with `make ber-plot`, which installs matplotlib if it is missing. A corner takes about 42 minutes on 3 cores with the three corners run at once on 8 cores, of which the model and noise benches take 1.5 minutes and the Icarus runs the rest, and it is not part of CI.
 
 ## Status
 
