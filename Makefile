@@ -57,6 +57,10 @@ tools:
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not installed"; exit 1; }; done
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "error: no ihp-sg13g2 kit under PDK_ROOT ($$PDK_ROOT)"; exit 1; }
 
+# Icarus 12 rejects continue, which the model's parameter reader uses.
+	@version=$$(iverilog -V 2>&1 | sed -n 's/^Icarus Verilog version \([0-9]*\)\..*/\1/p' | head -n 1); \
+	  test "$${version:-0}" -ge 13 || { echo "error: $$(command -v iverilog) is Icarus Verilog $${version:-of no known version}, and the model needs 13 or later"; exit 1; }
+
 python: $(VENV)/ready
 
 # The environment is marked ready only once its packages are in, so a failed install is made again.

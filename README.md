@@ -23,7 +23,7 @@ A current pushed into IN enters the conveyor's X node, one NMOS gate-source volt
 
 ## Running it
 
-You need ngspice, Magic, Icarus Verilog, the IHP SG13G2 PDK under PDK_ROOT, a python3 that can import the klayout module, and the sign-off command `signoff`, which the project relies on and does not contain. The runs in this README were made with ngspice-45, Magic 8.3.629, Icarus Verilog 13.0, signoff 1.6c and the PDK installed at $PDK_ROOT/ihp-sg13g2, which carries no release number (the latest section of its changelog is "Unreleased", dated 2024-10-14). `signoff` judges every row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+You need ngspice, Magic, Icarus Verilog 13 or later (12 cannot compile the model), the IHP SG13G2 PDK under PDK_ROOT, a python3 that can import the klayout module, and the sign-off command `signoff`, which the project relies on and does not contain. The runs in this README were made with ngspice-45, Magic 8.3.629, Icarus Verilog 13.0, signoff 1.6c and the PDK installed at $PDK_ROOT/ihp-sg13g2, which carries no release number (the latest section of its changelog is "Unreleased", dated 2024-10-14). `signoff` judges every row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Two commands do all the set-up and the work:
 
