@@ -16,7 +16,7 @@ SHELL := /bin/bash
 
 # Python environment of every recipe
 # The benches' post commands call python3, so the environment's bin leads PATH for signoff too.
-# It is made from the first python3 on PATH without it and sees that Python's packages, where klayout is.
+# It is made from the first other python3 on PATH and sees that Python's packages, because klayout is one of them.
 VENV := $(CURDIR)/build/venv
 PYTHON := $(VENV)/bin/python3
 SYSTEM_PATH := $(subst $(VENV)/bin:,,$(PATH))
