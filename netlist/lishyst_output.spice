@@ -69,10 +69,12 @@ XMNt VT A2R tx VSS sg13_lv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * cut-off as in the conveyor's copies
 XMNtX tx RUN VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* timer capacitor
-* A 7 x 7 um MIM (about 75 fF) adds 0.1 to 0.3 us past the replica. It sits between VT and VDD, so VT starts at
-* VDD with the capacitor discharged and follows supply steps together with the trip gate's source.
-XCT VT VDD cap_cmim w=7u l=7u
+* timer capacitor, PMOS gate with source, drain and well on VDD
+* It sits between VT and VDD, so VT starts at VDD with no charge on it and follows supply steps together with
+* the trip gate's source. Its capacitance is small until VT is a threshold below VDD, so it was sized on the
+* hold time over VT's swing, not on its oxide. At 5/4 it holds as long as the 75 fF MIM it replaces at slow
+* and up to 0.07 us longer at tt and fast.
+XCT VDD VT VDD VDD sg13_lv_pmos w=5u l=4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 * discharge switch, 1 um resets about 0.1 pF well inside a 100 ns power-down
 XMPTR VT PDB VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
