@@ -86,6 +86,39 @@ wake-pulse:
 wake-strong:
 	$(call record,wake_rise,wake_strong)
 
+# wake-up at both ends of the Iref range, the rise at 1.2 Iref and the hold at 0.8 Iref, failures too
+# The review rows judge the rise at 2 uA and the hold at the skewed corners, so at these inputs a row
+# can be missed or left without a figure; signoff exits 1 then, and the record names the row.
+.PHONY: wake-iref powerup-pd-low
+WAKE_IREF := $(RUNS)/wake_iref.txt
+
+# signoff sim of bench $(1) at tt, slow and fast with iref $(2) and iwake $(3), failing above exit status 1
+define wake_iref_sim
+	echo "signoff sim $(REVIEW) $(1) --corner tt,slow,fast --at iref=$(2) --at iwake=$(3)" | tee -a $(WAKE_IREF)
+	signoff sim $(REVIEW) $(1) --corner tt,slow,fast --at iref=$(2) --at iwake=$(3) \
+	  --out build/signoff/wake_iref/$(1)_$(2) -j $(JOBS) 2>&1 | tee -a $(WAKE_IREF); \
+	  status=$$?; echo "signoff sim exit status $$status, accepted up to 1" | tee -a $(WAKE_IREF); test $$status -le 1
+endef
+
+wake-iref: layout
+	mkdir -p $(RUNS)
+	echo "# written by make $@ from signoff sim $(REVIEW) wake_rise and wake_hold, bank and core extracted, conveyor and output block from their schematics" > $(WAKE_IREF)
+	$(call wake_iref_sim,wake_rise,5e-7,6e-7)
+	$(call wake_iref_sim,wake_rise,4e-6,4.8e-6)
+	$(call wake_iref_sim,wake_hold,5e-7,4e-7)
+	$(call wake_iref_sim,wake_hold,4e-6,3.2e-6)
+
+# power-up with PD held low through the ramp, at 0.8 and 1.2 Iref, failures too
+# The review rows expect PD high through the ramp, so the release rows get no figure here and signoff exits 1.
+POWERUP_PD_LOW := $(RUNS)/powerup_pd_low.txt
+
+powerup-pd-low: layout
+	mkdir -p $(RUNS)
+	echo "# written by make $@ from signoff sim $(REVIEW) powerup --at pdup=0, bank and core extracted, conveyor and output block from their schematics" > $(POWERUP_PD_LOW)
+	signoff sim $(REVIEW) powerup --corner tt,slow,fast --at pdup=0 --at iwake=8e-7,1.2e-6 \
+	  --out build/signoff/powerup_pd_low -j $(JOBS) 2>&1 | tee -a $(POWERUP_PD_LOW); \
+	  status=$$?; echo "signoff sim exit status $$status, accepted up to 1" | tee -a $(POWERUP_PD_LOW); test $$status -le 1
+
 # short benches once at every crossing of the supply, temperature and process ranges, failures too
 crossings:
 	mkdir -p $(RUNS)
