@@ -30,7 +30,7 @@ Xflop q qn 0 out vflop vflop 0 sg13g2_dfrbp_1
 
 .control
 set num_threads=1
-save v(vdd) v(pd) v(out) v(in)
+save v(vdd) v(pd) v(out) v(in) v(xdut.xout.rel)
 
 * find the zero-input IN voltage and return the source there
 op
@@ -42,6 +42,13 @@ alter Vret dc = vx
 echo "in_zero_v = $&vx"
 
 tran 2n 8u
+
+* release to the wake timer's trip, which ends the hold
+let half = v(vdd)[0] / 2
+meas tran release_s when v(pd)=$&half fall=1
+meas tran trip_s when v(xdut.xout.rel)=$&half rise=1
+let timer_us = (trip_s - release_s) * 1e6
+echo "timer_us = $&timer_us"
 
 * waveforms for the rising edges
 set wr_singlescale
