@@ -93,20 +93,24 @@ wake-strong:
 WAKE_IREF := $(RUNS)/wake_iref.txt
 
 # signoff sim of bench $(1) at tt, slow and fast with iref $(2) and iwake $(3), failing above exit status 1
+# or when a run printed no $(4)
 define wake_iref_sim
 	echo "signoff sim $(REVIEW) $(1) --corner tt,slow,fast --at iref=$(2) --at iwake=$(3)" | tee -a $(WAKE_IREF)
+	mkdir -p build/signoff/wake_iref
 	signoff sim $(REVIEW) $(1) --corner tt,slow,fast --at iref=$(2) --at iwake=$(3) \
-	  --out build/signoff/wake_iref/$(1)_$(2) -j $(JOBS) 2>&1 | tee -a $(WAKE_IREF); \
+	  --out build/signoff/wake_iref/$(1)_$(2) -j $(JOBS) 2>&1 | tee build/signoff/wake_iref/$(1)_$(2).log | tee -a $(WAKE_IREF); \
 	  status=$$?; echo "signoff sim exit status $$status, accepted up to 1" | tee -a $(WAKE_IREF); test $$status -le 1
+	@test $$(grep -c " $(4)=" build/signoff/wake_iref/$(1)_$(2).log) -eq 3 || \
+	  { echo "error: a run of $(1) at iref=$(2) printed no $(4)" | tee -a $(WAKE_IREF); exit 1; }
 endef
 
 wake-iref: layout
 	mkdir -p $(RUNS)
 	echo "# written by make $@ from signoff sim $(REVIEW) wake_rise and wake_hold, bank and core extracted, conveyor and output block from their schematics" > $(WAKE_IREF)
-	$(call wake_iref_sim,wake_rise,5e-7,6e-7)
-	$(call wake_iref_sim,wake_rise,4e-6,4.8e-6)
-	$(call wake_iref_sim,wake_hold,5e-7,4e-7)
-	$(call wake_iref_sim,wake_hold,4e-6,3.2e-6)
+	$(call wake_iref_sim,wake_rise,5e-7,6e-7,rise_us)
+	$(call wake_iref_sim,wake_rise,4e-6,4.8e-6,rise_us)
+	$(call wake_iref_sim,wake_hold,5e-7,4e-7,out_peak_pct)
+	$(call wake_iref_sim,wake_hold,4e-6,3.2e-6,out_peak_pct)
 
 # power-up with PD held low through the ramp, at 0.8 and 1.2 Iref, failures too
 # The review rows expect PD high through the ramp, so the release rows get no figure here and signoff exits 1.
@@ -115,9 +119,12 @@ POWERUP_PD_LOW := $(RUNS)/powerup_pd_low.txt
 powerup-pd-low: layout
 	mkdir -p $(RUNS)
 	echo "# written by make $@ from signoff sim $(REVIEW) powerup --at pdup=0, bank and core extracted, conveyor and output block from their schematics" > $(POWERUP_PD_LOW)
+	mkdir -p build/signoff
 	signoff sim $(REVIEW) powerup --corner tt,slow,fast --at pdup=0 --at iwake=8e-7,1.2e-6 \
-	  --out build/signoff/powerup_pd_low -j $(JOBS) 2>&1 | tee -a $(POWERUP_PD_LOW); \
+	  --out build/signoff/powerup_pd_low -j $(JOBS) 2>&1 | tee build/signoff/powerup_pd_low.log | tee -a $(POWERUP_PD_LOW); \
 	  status=$$?; echo "signoff sim exit status $$status, accepted up to 1" | tee -a $(POWERUP_PD_LOW); test $$status -le 1
+	@test $$(grep -c " out_peak_ramp_pct=" build/signoff/powerup_pd_low.log) -eq 6 || \
+	  { echo "error: a run of powerup printed no out_peak_ramp_pct" | tee -a $(POWERUP_PD_LOW); exit 1; }
 
 # short benches once at every crossing of the supply, temperature and process ranges, failures too
 crossings:

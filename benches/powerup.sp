@@ -1,7 +1,7 @@
 * lishyst power-up with the supply and reference ramped from zero
 
 .param iwake = 0.8u
-* PD follows VDD through the ramp and is released at 15 us; pdup = 0 holds it low throughout
+* PD follows VDD through the ramp and falls at 15 us, and pdup = 0 holds it low throughout
 .param pdup = 1
 
 .include ../netlist/lishyst.spice
