@@ -178,8 +178,8 @@ place XMNT  nmos 4    0.5  bottom 5.0
 place XMNS  nmos 2    0.5  bottom 8.0
 place XMNF  nmos 4    1    top    11.0
 place_bare XMNH  nmos 0.3  0.13 bottom 14.0
-place XMNCL nmos 0.5  2    bottom 17.8
-place_bare XMNCM nmos 0.15 12   bottom 27.0
+place_bare XMNCL nmos 0.15 4    bottom 17.2
+place_bare XMNCM nmos 0.15 5    bottom 27.0
 place XMNFB nmos 1.5  10   bottom 40.5
 place XMNFX nmos 1    0.13 bottom 48.0
 place_bare XMndi nmos 0.15 0.13 bottom 51.0
@@ -207,7 +207,7 @@ set railP [expr {$rowP - 0.2}]
 rect metal1 3.7 [expr {$railN - 0.15}] 52.1 [expr {$railN + 0.15}]
 rect metal1 -0.1 [expr {$railP - 0.15}] 19.7 [expr {$railP + 0.15}]
 rect metal1 26.6 [expr {$railP - 0.15}] 39.1 [expr {$railP + 0.15}]
-foreach name {XMNT XMNS XMNF XMNCL XMNFB XMNFX} {ears $name $railN}
+foreach name {XMNT XMNS XMNF XMNFB XMNFX} {ears $name $railN}
 foreach name {XMPT XMPS XMPCL XMPCX XMPFB XMPFX} {ears $name $railP}
 
 # Tie sources to their rings or rails
@@ -296,15 +296,14 @@ foreach {name nmos pmos} {SWB XMNT XMPT SW XMNS XMPS} {
     pin $name metal4 $x [expr {($B2 + $T1) / 2.0}]
 }
 
-# Route HOLD and PG across both rows
+# Route HOLD across both rows and PG along the PMOS row
 set x1 [gate XMNH $B2]
 track $T1 $x1 [gate XMPCX $T1]
 riser $x1 $B2 $T1
 pin HOLD metal4 $x1 [expr {$rowN - 6.2}]
-set x1 [gate XMNCM $B2]
+set x1 [gate XMPCL $T2]
 track $T2 $x1 [gate XMPFB $T2]
-riser $x1 $B2 $T2
-pin PG metal4 $x1 [expr {$rowN - 6.2}]
+pin PG metal3 [expr {$x1 + 2.0}] $T2
 
 # Route PD and PDB
 set x1 [gate XMNTX $T3]
@@ -323,7 +322,7 @@ riser $x $B2 $L5
 # Label the bias gates
 pin NC metal3 [gate XMNCL $B2] $B2
 pin NG metal3 [gate XMNFB $B2] $B2
-pin PC metal3 [gate XMPCL $T1] $T1
+pin PC metal3 [gate XMNCM $B2] $B2
 
 select top cell
 save lishyst_core

@@ -39,23 +39,28 @@ XMNc1 a1 IN VSS VSS sg13_lv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * Twice Mcn's width centres the two thresholds at slow, where Ith- has the larger spread.
 XMNc1C a1c VB a1 VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMNc1X a1x PDB a1c VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPf1C a1x PC f1s VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* MPf1's and MPo1's cascodes at W/L 8, so that MPo1 keeps its drain voltage at 4 uA, where it carries up to 1.8 Iref.
+* 0.5 um long, so that CMP carries no more drain than at 4/1. The two are equal, because a wider
+* MPo1C alone gave MPo1 more drain voltage than MPf1 and moved Ith+ by -13 % at 0.5 uA and slow.
+XMPf1C a1x PC f1s VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMPf1 f1s a1x VDD VDD sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMPo1 o1s a1x VDD VDD sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPo1C CMP PC o1s VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPo1C CMP PC o1s VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * negative path, PMOS copy of MPd folded into an NMOS diode
 XMPc2 a2s dd t2 VDD sg13_lv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * same cut-off as MPdX
 XMPc2X t2 PD VDD VDD sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPc2C a2 PC a2s VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMNf2C a2 NC f2s VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* MNf2's and MNo2's cascodes: W/L 8 and equal, as on the positive path. At 8/1 Ith- at 0.5 uA and fast moved from
+* -5.0 % to -0.1 %, but the drain on CMP slowed the step up at fast from 281 to 293 ns.
+XMNf2C a2 NC f2s VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNf2 f2s a2 s2f VSS sg13_lv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * source cut-off, matched by the one in MNo2's source
 XMNf2X s2f PDB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNo2 o2s a2 s2 VSS sg13_lv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMNo2X s2 PDB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNo2C CMP NC o2s VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNo2C CMP NC o2s VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * wire loads
 C1 IN VSS 20f

@@ -20,16 +20,20 @@ XMPT VSS SWB ICP VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.
 
 * CMP clamps
 * They keep the copies out of deep triode, so CMP starts each decision 0.2 to 0.4 V from the trip.
-* The NC-gated device sets the low level at slow and the PG-gated one at fast, where the trip is higher.
+* The NC-gated device sets the low level at slow and the PC-gated one at fast, where the trip is higher.
 * All three are long and narrow, so that each passes under 1 % of Iref within 0.1 V of the trip.
 * The NMOS clamps are cut during the hold, where they would fight the hold clamp.
-* In power-down HOLD is low, and the PG-gated clamp lifts CMP toward VDD.
-XMNCL cl NC CMP VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* 12 um long, so its leakage at fs and 85 C sets the window's lower edge 0.1 V below the trip
-XMNCM cl PG CMP VSS sg13_lv_nmos w=0.15u l=12u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* In power-down HOLD is low, and the PC-gated clamp lifts CMP toward VDD.
+* W/L 0.15/4, weak, because NC rises with Iref: at 4 uA and 1.08 V a 0.5/2 clamp held CMP within 10 mV of the trip.
+XMNCL cl NC CMP VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* On PC, which stands below PG at low Iref, so at 0.5 uA and 85 C its leakage stays 0.1 V below the trip.
+* 5 um long, which lifts CMP's resting level where the weak NC-gated clamp left it low: the step up at fast
+* takes 261 ns against 286 ns at 12 um.
+XMNCM cl PC CMP VSS sg13_lv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMPCX cl HOLD VDD VDD sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 0.6 um wide, so its leakage at 4 uA Iref sets the window's upper edge 0.1 V above the trip
-XMPCL VSS PC CMP VDD sg13_lv_pmos w=0.6u l=4u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* On PG, because PC falls with Iref and brought this clamp to the trip at 4 uA and 85 C.
+* 0.6 um wide, so its leakage keeps the window's upper edge 0.1 V above the trip.
+XMPCL VSS PG CMP VDD sg13_lv_pmos w=0.6u l=4u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * hold clamp
 * Minimum length, because it is off in power-down, with CMP lifted, and while the slicer runs.
