@@ -89,26 +89,35 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
+# netlists of every transistor run that a record below makes
+NETLISTS := bank and core extracted from build/layout, conveyor and output block from their schematics
+
 # runs from the design reviews, recorded under doc/runs, failures too
+# signoff sim of review bench $(1) with options $(3) into doc/runs/$(2).txt. A missed row exits 1 and is recorded;
+# a higher exit status, or a count of runs that printed figure $(5) other than $(4), fails the target.
 define record
-	mkdir -p $(RUNS)
-	echo "# written by make $@ from signoff sim $(REVIEW) $(1)" > $(RUNS)/$(2).txt
-	signoff sim $(REVIEW) $(1) --out build/signoff/$(2) -j $(JOBS) 2>&1 | tee -a $(RUNS)/$(2).txt
+	mkdir -p $(RUNS) build/signoff
+	echo "# written by make $@ from signoff sim $(REVIEW) $(strip $(1) $(3)), $(NETLISTS)" > $(RUNS)/$(2).txt
+	signoff sim $(REVIEW) $(1) $(3) --out build/signoff/$(2) -j $(JOBS) 2>&1 | tee build/signoff/$(2).log | tee -a $(RUNS)/$(2).txt; \
+	  status=$$?; echo "signoff sim exit status $$status, accepted up to 1" | tee -a $(RUNS)/$(2).txt; test $$status -le 1
+	@test $$(grep -c "^$(1) .* $(5)=" build/signoff/$(2).log) -eq $(4) || \
+	  { echo "error: not $(4) runs of $(1) printed $(5)" | tee -a $(RUNS)/$(2).txt; exit 1; }
 endef
 
 review-runs: trip-window powerdown-input wake-pulse wake-strong
 
+# the trip window over the Iref range at the eleven review corners, from which the datasheet derates Iref
 trip-window: layout python
-	$(call record,trip_window,trip_window)
+	$(call record,trip_window,trip_window,--at iref=$(IREFS),88,margin_v)
 
 powerdown-input: layout python
-	$(call record,powerdown_input,powerdown_input)
+	$(call record,powerdown_input,powerdown_input,,22,idd_na)
 
 wake-pulse: layout python
-	$(call record,wake_pulse,wake_pulse)
+	$(call record,wake_pulse,wake_pulse,,11,out_peak_pct)
 
 wake-strong: layout python
-	$(call record,wake_rise,wake_strong)
+	$(call record,wake_rise,wake_strong,,13,rise_us)
 
 # wake-up at both ends of the Iref range, the rise at 1.2 Iref and the hold at 0.8 Iref, failures too
 # The review rows judge the rise at 2 uA and the hold at the skewed corners, so at these inputs a row
@@ -130,7 +139,7 @@ endef
 
 wake-iref: layout
 	mkdir -p $(RUNS)
-	echo "# written by make $@ from signoff sim $(REVIEW) wake_rise and wake_hold, bank and core extracted, conveyor and output block from their schematics" > $(WAKE_IREF)
+	echo "# written by make $@ from signoff sim $(REVIEW) wake_rise and wake_hold, $(NETLISTS)" > $(WAKE_IREF)
 	$(call wake_iref_sim,wake_rise,5e-7,6e-7,rise_us)
 	$(call wake_iref_sim,wake_rise,4e-6,4.8e-6,rise_us)
 	$(call wake_iref_sim,wake_hold,5e-7,4e-7,out_peak_pct)
@@ -142,7 +151,7 @@ POWERUP_PD_LOW := $(RUNS)/powerup_pd_low.txt
 
 powerup-pd-low: layout
 	mkdir -p $(RUNS)
-	echo "# written by make $@ from signoff sim $(REVIEW) powerup --at pdup=0, bank and core extracted, conveyor and output block from their schematics" > $(POWERUP_PD_LOW)
+	echo "# written by make $@ from signoff sim $(REVIEW) powerup --at pdup=0, $(NETLISTS)" > $(POWERUP_PD_LOW)
 	mkdir -p build/signoff
 	signoff sim $(REVIEW) powerup --corner tt,slow,fast --at pdup=0 --at iwake=8e-7,1.2e-6 \
 	  --out build/signoff/powerup_pd_low -j $(JOBS) 2>&1 | tee build/signoff/powerup_pd_low.log | tee -a $(POWERUP_PD_LOW); \
@@ -153,7 +162,7 @@ powerup-pd-low: layout
 # short benches once at every crossing of the supply, temperature and process ranges, failures too
 crossings: layout python
 	mkdir -p $(RUNS)
-	echo "# written by make $@ from signoff sim $(CROSSINGS) at every corner of that file" > $(RUNS)/crossings.txt
+	echo "# written by make $@ from signoff sim $(CROSSINGS) at every corner of that file, $(NETLISTS)" > $(RUNS)/crossings.txt
 	signoff sim $(CROSSINGS) function thresholds step powerdown wake_hold wake_rise trip_window \
 	  --out build/signoff/crossings -j $(JOBS) 2>&1 | tee -a $(RUNS)/crossings.txt
 
@@ -179,7 +188,7 @@ endef
 
 plots: layout python
 	mkdir -p $(RUNS)
-	echo "# written by make $@ from signoff sim $(CONFIG) and doc/plots/*.py, bank and core extracted" > $(PLOTS_RECORD)
+	echo "# written by make $@ from signoff sim $(CONFIG) and doc/plots/*.py, $(NETLISTS)" > $(PLOTS_RECORD)
 
 # The Iref rows hold at tt only, so signoff exits 1 when slow or fast is outside them.
 # Each plot fails on its own when a run gave no figure.
