@@ -4,6 +4,27 @@ lishyst is the data slicer of a duty-cycled wake-up radio, built as a hard macro
 
 Every block is a transistor netlist. The mirror bank and the comparator core are drawn in Magic and extracted (capacitance only), and every locked row simulates their extracted netlists. The conveyor and the output block are simulated from their schematics.
 
+## Running it
+
+You need ngspice, Magic, Icarus Verilog 13 or later (12 cannot compile the model), the IHP SG13G2 PDK under PDK_ROOT, a python3 that can import the klayout module, and the sign-off command `signoff`, which the project relies on and does not contain. The runs in this README were made with ngspice-45, Magic 8.3.629, Icarus Verilog 13.0, signoff 1.6c and the PDK installed at $PDK_ROOT/ihp-sg13g2, which carries no release number (the latest section of its changelog is "Unreleased", dated 2024-10-14). `signoff` judges every row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+Two commands do all the set-up and the work:
+
+```
+make          # builds both layouts and the Python environment, then runs the function bench at tt, which prints bits_right
+make test     # checks the tools, runs the measurement tests, builds both layouts, runs signoff on all four configurations, and prints signoff/pending
+```
+
+The first run makes a Python environment in build/venv from the first python3 on PATH and installs pytest and matplotlib into it. The environment sees that Python's own packages, so the klayout module stays importable, and the recipe stops with a message if it is not. Every recipe puts build/venv/bin first on PATH, because the benches' post commands call python3. Delete build/venv to make it again. On a clean clone with Debian's python3 first on PATH and an empty HOME, `make` took 51 s and printed bits_right=16, and `make test`, through `bash .ci/run`, took 773 s on 8 cores (doc/runs/setup.txt).
+
+`signoff sim` and `signoff run` label a run "schematic" whenever any cell of it comes from its schematic, which is also the case when the bank and core are extracted, so the tables below name the netlists of each figure themselves.
+
+CI runs `bash .ci/run`, which installs make, python3 and python3-venv from Debian, stops with a message if ngspice, Magic, Icarus, `signoff` or the PDK is missing, and then calls `make test`. The last whole run on a clean clone took 773 s on 8 cores (doc/runs/setup.txt). The 30 mismatch samples at five corners take most of it, and the model bench about 2 minutes at each corner where it runs.
+
+While you design, run one bench at one corner, for example `signoff sim signoff/lishyst.toml step --corner tt` after `make layout`. The review runs are make targets (`make review-runs`, or `trip-window`, `powerdown-input`, `wake-pulse` and `wake-strong` alone, and `wake-iref` and `powerup-pd-low`), and their output is written to doc/runs/, failures too. The first line of each record names the command and the netlists that it simulated. `make trip-window` runs the trip window at Iref 0.5 to 4 uA in steps of 0.5 uA at the eleven review corners, the source of the datasheet's Iref derating. `make crossings` runs the short benches once at the 15 crossings of supply, temperature, process and passives in benches/crossings.toml and records the output in doc/runs/crossings.txt, failures too. It takes about 4 minutes on 8 cores and is not part of CI.
+
+`make records` runs the long records on the model at tt (`make records CORNER=slow` at another corner, `make records-corners` at all three) and records the output in doc/runs/records_CORNER.txt, failures too. It then redraws doc/plots/ber.png from every record with `make ber-plot`. A corner takes about 42 minutes on 3 cores with the three corners run at once on 8 cores, of which the model and noise benches take 1.5 minutes and the Icarus runs the rest, and it is not part of CI.
+
 ## Block diagram
 
 ```
@@ -20,27 +41,6 @@ Every block is a transistor netlist. The mirror bank and the comparator core are
 ```
 
 A current pushed into IN enters the conveyor's X node, one NMOS gate-source voltage above VSS. The conveyor folds each of its two paths once and delivers +Iin into CMP. In the low state SW is high, so the bank's NMOS copy of Iref (ICN) sinks from CMP through the core's switch while its PMOS copy (ICP) is steered to VSS. When the input exceeds +Iref, CMP rises, the two-follower buffer moves BUF, inv1 pulls SW low and the PMOS copy is switched into CMP. The loop holds until the input falls below -Iref. OUT is high above +Iref and low below -Iref.
-
-## Running it
-
-You need ngspice, Magic, Icarus Verilog 13 or later (12 cannot compile the model), the IHP SG13G2 PDK under PDK_ROOT, a python3 that can import the klayout module, and the sign-off command `signoff`, which the project relies on and does not contain. The runs in this README were made with ngspice-45, Magic 8.3.629, Icarus Verilog 13.0, signoff 1.6c and the PDK installed at $PDK_ROOT/ihp-sg13g2, which carries no release number (the latest section of its changelog is "Unreleased", dated 2024-10-14). `signoff` judges every row. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
-
-Two commands do all the set-up and the work:
-
-```
-make          # builds both layouts and the Python environment, then runs the function bench at tt, which prints bits_right
-make test     # checks the tools, runs the measurement tests, builds both layouts, runs signoff on all four configurations, and prints signoff/pending
-```
-
-The first run makes a Python environment in build/venv from the first python3 on PATH and installs pytest and matplotlib into it. The environment sees that Python's own packages, so the klayout module stays importable, and the recipe stops with a message if it is not. Every recipe puts build/venv/bin first on PATH, because the benches' post commands call python3. Delete build/venv to make it again.
-
-`signoff sim` and `signoff run` label a run "schematic" whenever any cell of it comes from its schematic, which is also the case when the bank and core are extracted, so the tables below name the netlists of each figure themselves.
-
-CI runs `bash .ci/run`, which installs make, python3 and python3-venv from Debian, stops with a message if ngspice, Magic, Icarus, `signoff` or the PDK is missing, and then calls `make test`. The last two whole runs on a clean clone took 686 and 693 s on 8 cores. The 30 mismatch samples at five corners take most of it, and the model bench about 2 minutes at each corner where it runs.
-
-While you design, run one bench at one corner, for example `signoff sim signoff/lishyst.toml step --corner tt` after `make layout`. The review runs are make targets (`make review-runs`, or `trip-window`, `powerdown-input`, `wake-pulse` and `wake-strong` alone), and their output is written to doc/runs/. `make crossings` runs the short benches once at the 15 crossings of supply, temperature, process and passives in benches/crossings.toml and records the output in doc/runs/crossings.txt, failures too. It takes about 4 minutes on 8 cores and is not part of CI.
-
-`make records` runs the long records on the model at tt (`make records CORNER=slow` at another corner, `make records-corners` at all three) and records the output in doc/runs/records_CORNER.txt, failures too. It then redraws doc/plots/ber.png from every record with `make ber-plot`. A corner takes about 42 minutes on 3 cores with the three corners run at once on 8 cores, of which the model and noise benches take 1.5 minutes and the Icarus runs the rest, and it is not part of CI.
 
 ## Blocks
 
@@ -72,44 +72,56 @@ The locked rows come from `signoff run signoff/lishyst.toml` with the bank and c
 
 | run | what was run |
 |---|---|
-| CI | `bash .ci/run` on a clean clone, which calls `make test`: both layouts built, then `signoff run` on signoff/lishyst.toml, signoff/lishyst_bank.toml, signoff/lishyst_core.toml and signoff/lishyst_review.toml |
+| CI | `bash .ci/run` on a clean clone of the design as built, which calls `make test`: both layouts built, then `signoff run` on signoff/lishyst.toml, signoff/lishyst_bank.toml, signoff/lishyst_core.toml and signoff/lishyst_review.toml (doc/runs/setup.txt) |
 | crossings | `make crossings`, recorded in doc/runs/crossings.txt |
-| records | `make records CORNER=tt`, `slow` and `fast`, recorded in doc/runs/records_tt.txt, records_slow.txt and records_fast.txt |
+| records | `make records CORNER=tt`, `slow` and `fast`, recorded in doc/runs/records_tt.txt, records_slow.txt and records_fast.txt, on the design before the Iref-range changes |
+| trip-window | `make trip-window`, recorded in doc/runs/trip_window.txt |
+| wake-iref | `make wake-iref`, recorded in doc/runs/wake_iref.txt |
+| powerup-pd-low | `make powerup-pd-low`, recorded in doc/runs/powerup_pd_low.txt |
+| setup | `make` and then `bash .ci/run` on a clean clone with Debian's python3 first on PATH and an empty HOME, recorded in doc/runs/setup.txt; the same run as CI |
 
 | row | limit | figure | where | margin | netlists | run |
 |---|---|---|---|---|---|---|
 | bits of a 16-bit +/-2 uA pattern captured by the flop | 16 | 16 | tt, slow, fast | | extracted bank and core | CI |
-| Ith+ error at Iref 0.5, 1, 4 uA | within 3 % | 2.13 % | tt, 4 uA | 0.87 % | extracted bank and core | CI |
-| Ith- error at Iref 0.5, 1, 4 uA | within 3 % | 1.22 % | tt, 1 uA | 1.78 % | extracted bank and core | CI |
-| Ith+ error, mean +/- 3 sigma of 30 mismatch samples | within 12 % | 7.87 % | slow | 4.13 % | extracted bank and core | CI |
-| Ith- error, mean +/- 3 sigma of 30 mismatch samples | within 12 % | 10.01 % | slow | 1.99 % | extracted bank and core | CI |
-| largest ramp lag | 0.5 % of Iref | 0.35 % | tt, 1 uA | 0.15 % | extracted bank and core | CI |
-| step -2 to +2 uA, input edge to OUT at VDD/2 | 300 ns | 268.0 ns | fast | 32.0 ns | extracted bank and core | CI |
-| step +2 to -2 uA | 300 ns | 250.7 ns | fast | 49.3 ns | extracted bank and core | CI |
-| active supply current, including IREF | 12 uA | 9.82 uA | tt, OUT low | 2.18 uA | extracted bank and core | CI |
-| power-down supply current, reference off | 50 nA | 19.2 nA | fast | 30.8 nA | extracted bank and core | CI |
-| highest OUT after release at 0.8 uA | 10 % of VDD | 0.012 % | fast | | extracted bank and core | CI |
-| release to OUT rising at 1.2 uA | 2 us | 1.64 us | slow | 0.36 us | extracted bank and core | CI |
+| Ith+ error at Iref 0.5, 1, 4 uA | within 3 % | 2.05 % | tt, 4 uA | 0.95 % | extracted bank and core | CI |
+| Ith- error at Iref 0.5, 1, 4 uA | within 3 % | 1.07 % | tt, 1 uA | 1.93 % | extracted bank and core | CI |
+| Ith+ error, mean +/- 3 sigma of 30 mismatch samples | within 12 % | 8.02 % | fast | 3.98 % | extracted bank and core | CI |
+| Ith- error, mean +/- 3 sigma of 30 mismatch samples | within 12 % | 9.96 % | slow | 2.04 % | extracted bank and core | CI |
+| largest ramp lag | 0.5 % of Iref | 0.31 % | tt, 1 uA | 0.19 % | extracted bank and core | CI |
+| step -2 to +2 uA, input edge to OUT at VDD/2 | 300 ns | 261.1 ns | fast | 38.9 ns | extracted bank and core | CI |
+| step +2 to -2 uA | 300 ns | 253.2 ns | fast | 46.8 ns | extracted bank and core | CI |
+| active supply current, including IREF | 12 uA | 9.45 uA | tt, OUT low | 2.55 uA | extracted bank and core | CI |
+| power-down supply current, reference off | 50 nA | 19.3 nA | fast | 30.7 nA | extracted bank and core | CI |
+| highest OUT after release at 0.8 uA | 10 % of VDD | 0.014 % | fast | | extracted bank and core | CI |
+| release to OUT rising at 1.2 uA | 2 us | 1.69 us | slow | 0.31 us | extracted bank and core | CI |
 | OUT rising edges after release at 1.2 uA | 1 | 1 | every corner | | extracted bank and core | CI |
-| model step error against the transistors, larger of rise and fall | 20 % | 8.66 % | slow | 11.34 % | model against extracted bank and core | CI |
+| model step error against the transistors, larger of rise and fall | 20 % | 5.61 % | fast | 14.39 % | model against extracted bank and core | CI |
 
-The step reads 232/225 ns at tt and 199/210 ns at slow (rise/fall). The model's step error is 2.89 % at tt and 5.85 % at fast, and its parameters come from block runs on the same netlists at each corner (doc/notes/model.md). The stretch rows are missed: the step takes 268 ns against 150 ns, and the mismatch error is 7.9 % and 10.0 % against 6 %. Both stand in signoff/pending.
+The step reads 245/230 ns at tt and 228/215 ns at slow (rise/fall). The model's step error is 3.05 % at tt and 4.76 % at slow, and its parameters come from block runs on the same netlists at each corner (doc/notes/model.md). The stretch rows are missed: the step takes 261 ns against 150 ns, and the mismatch error is 8.0 % and 10.0 % against 6 %. Both stand in signoff/pending.
 
-The project's own configuration, signoff/lishyst_review.toml, holds the cases from the design reviews at the three corners, at the skewed process corners sf and fs (1.2 V, 27 C), and at six crossings where a margin was thinnest (fs at 1.08 V and -20 C, fs at 1.08 V and 85 C, fs at 1.32 V and 85 C, sf at 1.32 V and 85 C, ss at 1.08 V and 85 C, and ff at 1.32 V and 85 C with the passives at wcs). A row without a corner list holds at all eleven. Every figure in this table comes from the CI run, with the bank and core extracted.
+The project's own configuration, signoff/lishyst_review.toml, holds the cases from the design reviews at the three corners, at the skewed process corners sf and fs (1.2 V, 27 C), and at six crossings where a margin was thinnest (fs at 1.08 V and -20 C, fs at 1.08 V and 85 C, fs at 1.32 V and 85 C, sf at 1.32 V and 85 C, ss at 1.08 V and 85 C, and ff at 1.32 V and 85 C with the passives at wcs). A row without a corner list holds at all eleven. Every figure in this table comes from the CI run, with the bank and core extracted. At -2 Iref the 2 uA input leaves through IN and is drawn from VDD, so the VDD current there is 12.13 uA at tt and 13.17 uA at fast, of which 2.0 uA is the input; at zero input it is 9.45 uA at tt and 10.50 uA at fast, and at +2 Iref 7.04 and 7.31 uA (review rows supply_total_negative, _zero and _positive, printed as stretch rows).
 
 | review row | limit | figure | where |
 |---|---|---|---|
-| CMP trip to the nearer window edge | at least 0.1 V | 0.103 V | fs, 1.08 V, -20 C |
-| the same at Iref = 4 uA | at least 0.1 V | 0.111 V | tt |
-| power-down current with +2 uA at IN | 50 nA | 18.0 nA | fast |
+| CMP trip to the nearer window edge | at least 0.1 V | 0.119 V | fs, 1.08 V, -20 C |
+| the same at Iref = 0.5 and 4 uA (missed, pending) | at least 0.1 V | 0.023 V | fs, 1.08 V, -20 C, 4 uA |
+| Ith+ error at Iref = 0.5 and 4 uA, nominal | within 5 % | +4.17 % | ss, 1.08 V, 85 C, 4 uA |
+| Ith- error at Iref = 0.5 and 4 uA, nominal | within 5 % | -4.98 % | fast, 0.5 uA |
+| power-down current with +2 uA at IN | 50 nA | 18.1 nA | fast |
 | lowest IN voltage in power-down at -2 uA | above -0.3 V | -0.218 V | slow |
-| highest OUT after a 100 ns power-down | 10 % of VDD | 0.012 % | fs, 1.32 V, 85 C |
-| Ith+ and Ith- error, mean +/- 3 sigma of 30 samples | within 12 % | 7.8 % and 9.3 % | sf and fs |
-| step at sf and fs, rise and fall | 300 ns | 241 and 229 ns | sf and fs |
-| step at the six crossings, rise and fall | 300 ns | 280 and 257 ns | sf at 1.32 V and 85 C, fs at 1.32 V and 85 C |
-| power-down current at the hot crossings | 50 nA | 19.2 nA | ff at 1.32 V and 85 C, passives wcs |
-| wake-up at sf and fs | 2 us, OUT low at 0.8 uA | 1.51 us, 0.012 % | sf, fs |
-| the model's Ith+ and Ith- error, 100 (Ith - Iref) / Iref | within 3 % | 1.86 % and 1.17 % | tt |
+| highest OUT after a 100 ns power-down | 10 % of VDD | 0.013 % | fs, 1.32 V, 85 C |
+| release to OUT rising at 2 uA | 2 us | 1.37 us | slow |
+| Ith+ and Ith- error, mean +/- 3 sigma of 30 samples | within 12 % | 7.7 % and 9.2 % | sf and fs |
+| step at sf and fs, rise and fall | 300 ns | 255 and 234 ns | sf and fs |
+| step at the six crossings, rise and fall | 300 ns | 290 and 260 ns | ss at 1.08 V and 85 C, fs at 1.08 V and 85 C |
+| power-down current at the hot crossings | 50 nA | 19.3 nA | ff at 1.32 V and 85 C, passives wcs |
+| wake-up at sf and fs | 2 us, OUT low at 0.8 uA | 1.58 us, 0.014 % | sf, fs |
+| the model's Ith+ and Ith- error, 100 (Ith - Iref) / Iref | within 3 % | 1.78 % and 1.04 % | tt |
+| the macro's own VDD current at -2 Iref, IREF included, the input's share taken out | 12 uA | 11.17 uA | fast |
+| the same at zero input, the larger of the two OUT states | 12 uA | 10.50 uA | fast |
+| the same at +2 Iref | 12 uA | 7.31 uA | fast |
+| power-up, PD high through a 10 us ramp: highest OUT at 0.8 uA after the release | 10 % of VDD | 0.014 % | fs, 1.32 V, 85 C |
+| power-up: release to OUT rising at 1.2 uA, rising once | 2 us | 1.64 us | slow |
 
 Each drawn cell has its own configuration of kind analog at tt, slow and fast, where DRC and LVS run and one row holds that block alone. The rule rows come from the project's own measurement of the drawn GDS (measure/rules.py): the largest distance from an N+ area outside an NWell to a substrate tie (the kit's LU.b, 20 um), and the smallest space beside wide metal over its parallel run as a multiple of the kit's rule (M1.e, M1.f, Mn.e, Mn.f, TM2.bR).
 
@@ -117,37 +129,41 @@ Each drawn cell has its own configuration of kind analog at tt, slow and fast, w
 |---|---|---|---|---|
 | bank: ICN copy error, ICN held at 0.55 V | within 3 % | 0.52 % | fast | CI |
 | bank: ICP copy error, ICP held at 0.55 V | within 3 % | 0.78 % | fast | CI |
-| core: net +/-1 uA step into CMP to BUF at VDD/2 | 120 ns | 78.8 ns | fast | CI |
+| core: net +/-1 uA step into CMP to BUF at VDD/2 | 120 ns | 87.3 ns | fast | CI |
 | bank: largest distance from N+ to a substrate tie | 20 um | 16.4 um | layout | CI |
-| core: the same | 20 um | 7.5 um | layout | CI |
+| core: the same | 20 um | 10.5 um | layout | CI |
 | bank: smallest space beside wide metal against its rule | at least 1 | 1.11 (Metal1, 0.245 um against 0.22 um) | layout | CI |
-| core: the same | at least 1 | 2.71 (Metal2, 0.65 um against 0.24 um) | layout | CI |
+| core: the same | at least 1 | 2.83 | layout | CI |
 
-The crossings of the specification's ranges were run with `make crossings` on the extracted bank and core, and doc/runs/crossings.txt records that run. Every row holds at all 15 crossings. The thinnest trip margin is 0.103 V at fs, 1.08 V, -20 C, the slowest step is 280 ns rising at sf, 1.32 V, 85 C, and the largest power-down current is 19.2 nA at ff, 1.32 V, 85 C with the passives at wcs.
+The crossings of the specification's ranges were run with `make crossings` on the extracted bank and core, and doc/runs/crossings.txt records that run. Every row holds at all 15 crossings. The thinnest trip margin is 0.119 V at fs, 1.08 V, -20 C, the slowest step is 292 ns rising at sf, 1.08 V, 85 C, and the largest power-down current is 19.3 nA at ff, 1.32 V, 85 C with the passives at wcs.
 
 | crossing | Ith+, Ith- error, % | step rise, fall, ns | trip margin, V | power-down, nA | wake-up at 1.2 uA, us |
 |---|---|---|---|---|---|
-| ss, 1.08 V, -20 C | 1.11, 1.24 | 199, 210 | 0.116 | 0.0 | 1.64 |
-| ss, 1.08 V, -20 C, passives bcs | 1.11, 1.24 | 199, 210 | 0.116 | 0.0 | 1.61 |
-| ss, 1.08 V, 85 C | 1.87, 1.30 | 264, 252 | 0.183 | 1.0 | 1.58 |
-| ss, 1.32 V, -20 C | 1.25, 0.91 | 214, 212 | 0.272 | 0.2 | 1.60 |
-| ff, 1.08 V, 85 C | 2.55, -0.64 | 267, 251 | 0.134 | 16.7 | 1.16 |
-| ff, 1.08 V, -20 C | 1.49, 1.19 | 201, 203 | 0.165 | 0.7 | 1.36 |
-| ff, 1.32 V, 85 C, passives wcs | 2.71, -1.66 | 268, 251 | 0.138 | 19.2 | 1.20 |
-| sf, 1.08 V, -20 C | 1.40, 0.96 | 210, 203 | 0.191 | 0.2 | 1.52 |
-| sf, 1.08 V, 85 C | 2.18, 0.71 | 274, 245 | 0.116 | 4.3 | 1.47 |
-| sf, 1.32 V, -20 C | 1.51, 0.53 | 222, 207 | 0.189 | 0.4 | 1.49 |
-| sf, 1.32 V, 85 C | 2.28, 0.27 | 280, 245 | 0.121 | 5.0 | 1.46 |
-| fs, 1.08 V, -20 C | 1.25, 1.38 | 191, 209 | 0.103 | 0.2 | 1.46 |
-| fs, 1.08 V, 85 C | 2.06, 0.70 | 258, 257 | 0.108 | 5.7 | 1.35 |
-| fs, 1.32 V, -20 C | 1.41, 1.21 | 202, 213 | 0.156 | 0.6 | 1.44 |
-| fs, 1.32 V, 85 C | 2.25, -0.05 | 264, 257 | 0.127 | 6.8 | 1.35 |
+| ss, 1.08 V, -20 C | 0.95, 1.17 | 228, 215 | 0.150 | 0.2 | 1.69 |
+| ss, 1.08 V, -20 C, passives bcs | 0.95, 1.17 | 228, 215 | 0.150 | 0.2 | 1.69 |
+| ss, 1.08 V, 85 C | 1.77, 1.15 | 290, 257 | 0.229 | 1.0 | 1.65 |
+| ss, 1.32 V, -20 C | 1.12, 0.79 | 230, 217 | 0.296 | 0.2 | 1.65 |
+| ff, 1.08 V, 85 C | 2.58, -0.90 | 273, 254 | 0.140 | 16.9 | 1.31 |
+| ff, 1.08 V, -20 C | 1.42, 1.08 | 212, 208 | 0.221 | 0.7 | 1.43 |
+| ff, 1.32 V, 85 C, passives wcs | 2.77, -1.95 | 261, 253 | 0.160 | 19.3 | 1.30 |
+| sf, 1.08 V, -20 C | 1.24, 0.87 | 231, 209 | 0.209 | 0.2 | 1.58 |
+| sf, 1.08 V, 85 C | 2.07, 0.52 | 292, 250 | 0.126 | 4.3 | 1.55 |
+| sf, 1.32 V, -20 C | 1.39, 0.39 | 227, 212 | 0.205 | 0.4 | 1.55 |
+| sf, 1.32 V, 85 C | 2.21, -0.02 | 283, 250 | 0.131 | 5.0 | 1.53 |
+| fs, 1.08 V, -20 C | 1.15, 1.30 | 210, 213 | 0.119 | 0.2 | 1.52 |
+| fs, 1.08 V, 85 C | 2.13, 0.46 | 274, 260 | 0.134 | 5.7 | 1.45 |
+| fs, 1.32 V, -20 C | 1.36, 1.07 | 207, 217 | 0.232 | 0.5 | 1.51 |
+| fs, 1.32 V, 85 C | 2.33, -0.38 | 266, 260 | 0.191 | 6.8 | 1.44 |
 
-Two of the project's own aims for margin are recorded here. Power-down is within 35 nA at every corner and crossing. The step misses 250 ns at fast and at seven rising and five falling crossings. Clamps referenced to a replica of the trip met it on the schematic, but ngspice could not simulate them at every corner, so they were taken out (doc/notes/step-response.md), and the step aim stands in signoff/pending. The trip margin at the fs crossings was met by sizing inv1's PMOS and two CMP clamps (doc/notes/cmp-trip.md).
+Two of the project's own aims for margin are recorded here. Power-down is within 35 nA at every corner and crossing. The step misses 250 ns at fast and at seven rising and five falling crossings. Clamps referenced to a replica of the trip met it on the schematic, but ngspice could not simulate them at every corner, so they were taken out (doc/notes/step-response.md), and the step aim stands in signoff/pending. The trip margin at 1 uA is met by the sizing of inv1 and the CMP clamps (doc/notes/cmp-trip.md and doc/notes/iref-range.md).
+
+### Iref range
+
+The thresholds hold within 5 % of Iref at 0.5 and 4 uA at the eleven review corners, but the CMP trip keeps 0.1 V from both edges of its window over the whole range only at tt, fs and fs, 1.32 V, 85 C. At 1.08 V the window's lower edge rises with Iref while the trip does not, and at fast the upper edge falls. `make trip-window` records the margin from 0.5 to 4 uA (doc/runs/trip_window.txt, bank and core extracted), and the datasheet derates Iref per corner from it: 1.5 uA at slow, 2 uA at fast, 1 uA at fs, 1.08 V, -20 C. Three recorded attempts and the cause are in doc/notes/iref-range.md, and the row trip_margin_range stays in signoff/pending.
 
 ### Long records on the model
 
-The long records run the real-number model in Icarus through 100,000 random bits at 2 us a bit at each input amplitude, and through 5000 power-down releases at 0.8 uA, with input noise from a `.noise` run of the conveyor and copies at the same corner (benches/noise.sp and benches/records.toml, run "records"). The datasheet describes the method. The noise densities come from the transistors with the bank and core extracted, and every other figure from the model.
+The long records run the real-number model in Icarus through 100,000 random bits at 2 us a bit at each input amplitude, and through 5000 power-down releases at 0.8 uA, with input noise from a `.noise` run of the conveyor and copies at the same corner (benches/noise.sp and benches/records.toml, run "records"). The datasheet describes the method. The noise densities come from the transistors with the bank and core extracted, and every other figure from the model. These records were made on the design before the changes for the Iref range (the clamps of the core and the conveyor's output cascodes) and were not run again, because a corner takes about 42 minutes; their model parameters differ from the current ones by the shifts in the CI table above, for example the step at fast from 268 to 261 ns.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -179,7 +195,7 @@ The bank holds one NMOS array (dummy, MN0, MN1, MN2, MN3, MN3, MN2, MN1, MN0, du
 
 ## Status
 
-`signoff run` ends in SIGNOFF PASS on all four configurations (run CI). Every locked row is met with the bank and core extracted, including the model's step error, and every planted fault is caught: the wake-hold slip (tests/faults/wake_hold_latch.patch, by wake_hold), the mirror-ratio slip in the bank's ICN copy (tests/faults/mirror_ratio.patch, by threshold_typical_pos on the transistors at 14.6 % and by the model's Ith+ row at 14.8 %), and the cascode gate on the wrong bias in the bank's layout (tests/faults/cascode_bias.patch, by LVS). signoff/pending lists what stays open: the two locked stretch rows and the project's 250 ns step aim, which are missed and gate nothing, and one labelling fault of the sign-off tool.
+`signoff run` ends in SIGNOFF PASS on lishyst, lishyst_bank and lishyst_core and in SIGNOFF OPEN on lishyst_review, whose one failing row, trip_margin_range, is on the pending list (run CI). Every locked row is met with the bank and core extracted, including the model's step error, and every planted fault is caught: the wake-hold slip (tests/faults/wake_hold_latch.patch, by wake_hold), the mirror-ratio slip in the bank's ICN copy (tests/faults/mirror_ratio.patch, by threshold_typical_pos on the transistors and by the model's Ith+ row), and the cascode gate on the wrong bias in the bank's layout (tests/faults/cascode_bias.patch, by LVS). signoff/pending lists what stays open: the two locked stretch rows and the project's 250 ns step aim, which are missed and gate nothing; the CMP trip margin at the ends of the Iref range, missed at nine of 22 review points; the conveyor, the output block and the macro, which are not drawn yet; the review findings F27 to F29, which are not fixed yet; and one labelling fault of the sign-off tool.
 
 ## Files
 

@@ -1,6 +1,6 @@
 # lishyst current-comparator data slicer
 
-lishyst slices the baseband current of a duty-cycled wake-up radio into a logic level. It compares a bidirectional input current with two thresholds, +Iref and -Iref, which only the reference current sets. OUT goes high when the input rises above +Iref and low when it falls below -Iref, and in between it keeps its state. The macro is built on IHP SG13G2 with sg13_lv MOS devices only, runs from 1.08 to 1.32 V and draws under 10 uA at 1.2 V. Between listen windows you power it down, and it wakes with OUT held low.
+lishyst slices the baseband current of a duty-cycled wake-up radio into a logic level. It compares a bidirectional input current with two thresholds, +Iref and -Iref, which only the reference current sets. OUT goes high when the input rises above +Iref and low when it falls below -Iref, and in between it keeps its state. The macro is built on IHP SG13G2 with sg13_lv MOS devices only, runs from 1.08 to 1.32 V and draws under 12 uA: 9.45 uA at 1.2 V and zero input, and at most 11.2 uA of its own at any corner and input level (the input's own current aside). Between listen windows you power it down, and it wakes with OUT held low.
 
 The input current enters a class-AB current conveyor, which holds IN at low impedance and delivers the same current into a high-impedance comparison node (CMP). A bank of cascoded mirrors copies Iref twice. A switch pair driven by the output passes the NMOS copy into CMP while OUT is low and the PMOS copy while OUT is high, so the loop regenerates and the two copies of Iref set the thresholds. A follower buffer and two inverters drive OUT. The technique follows Chong and Smith, "A CMOS current comparator with well-controlled hysteresis".
 
@@ -21,7 +21,7 @@ The input current enters a class-AB current conveyor, which holds IN at low impe
 |---|---|---|---|---|
 | supply voltage VDD | 1.08 | 1.2 | 1.32 | V |
 | temperature | -20 | 27 | 85 | C |
-| reference current Iref | 0.5 | 1 | 4 | uA |
+| reference current Iref | 0.5 | 1 | 4 | uA, derated at some corners (see "Iref range") |
 | input current | -2 Iref | | 2 Iref | |
 | source at IN (the verified case) | | 10 MOhm with 1 pF | | |
 | load on OUT (the verified case) | | D input of one sg13g2_dfrbp_1 | | |
@@ -32,31 +32,61 @@ Figures hold at Iref = 1 uA and untrimmed unless the conditions say otherwise. T
 
 | parameter | conditions | value | limit | corner | source | run |
 |---|---|---|---|---|---|---|
-| Ith+ error, 100 (Ith+ - Iref) / Iref | Iref 0.5, 1 and 4 uA | +2.13 % | within 3 % | tt, 4 uA | extracted | CI |
-| Ith- error, 100 (-Ith- - Iref) / Iref | Iref 0.5, 1 and 4 uA | +1.22 % | within 3 % | tt, 1 uA | extracted | CI |
-| Ith+ and Ith- | Iref 1 uA | 1.017 uA, -1.012 uA | | tt | extracted | plots |
-| Ith+ and Ith- | Iref 1 uA | 1.027 uA, -0.983 uA | | fast | extracted | plots |
-| threshold error, mean +/- 3 sigma of 30 mismatch samples | | 7.87 % (Ith+), 10.01 % (Ith-) | within 12 % | slow | extracted | CI |
-| threshold lag of the ramp bench | | 0.35 % of Iref | 0.5 % | tt | extracted | CI |
-| step -2 to +2 uA, input edge to OUT at VDD/2 | | 232 ns typ, 268 ns max | 300 ns | tt, fast | extracted | CI |
-| step +2 to -2 uA | | 225 ns typ, 251 ns max | 300 ns | tt, fast | extracted | CI |
-| step at the 15 crossings of supply, temperature and process | | 280 ns max | 300 ns | sf, 1.32 V, 85 C | extracted | crossings |
-| active supply current, Iref included | zero input, OUT low | 9.82 uA | 12 uA | tt | extracted | CI |
-| power-down supply current | reference off | 19.2 nA | 50 nA | fast | extracted | CI |
-| highest OUT after release | 0.8 uA input | 0.012 % of VDD | 10 % | fast | extracted | CI |
-| release to OUT rising | 1.2 uA input | 1.48 us typ, 1.64 us max | 2 us | tt, slow | extracted | plots, CI |
+| Ith+ error, 100 (Ith+ - Iref) / Iref | Iref 0.5, 1 and 4 uA | +2.05 % | within 3 % | tt, 4 uA | extracted | CI |
+| Ith- error, 100 (-Ith- - Iref) / Iref | Iref 0.5, 1 and 4 uA | +1.07 % | within 3 % | tt, 1 uA | extracted | CI |
+| Ith+ and Ith- error at every review corner | Iref 0.5 and 4 uA | +4.17 %, -4.98 % | within 5 % | ss, 1.08 V, 85 C, 4 uA; fast, 0.5 uA | extracted | CI |
+| Ith+ and Ith- | Iref 1 uA | 1.016 uA, -1.011 uA | | tt | extracted | plots |
+| Ith+ and Ith- | Iref 1 uA | 1.028 uA, -0.981 uA | | fast | extracted | plots |
+| threshold error, mean +/- 3 sigma of 30 mismatch samples | | 8.02 % (Ith+), 9.96 % (Ith-) | within 12 % | fast, slow | extracted | CI |
+| threshold lag of the ramp bench | | 0.31 % of Iref | 0.5 % | tt | extracted | CI |
+| step -2 to +2 uA, input edge to OUT at VDD/2 | | 245 ns typ, 261 ns max | 300 ns | tt, fast | extracted | CI |
+| step +2 to -2 uA | | 230 ns typ, 253 ns max | 300 ns | tt, fast | extracted | CI |
+| step at the 15 crossings of supply, temperature and process | | 292 ns max | 300 ns | sf, 1.08 V, 85 C | extracted | crossings |
+| active supply current, Iref included | zero input, OUT low | 9.45 uA | 12 uA | tt | extracted | CI |
+| VDD current, Iref included | -2 Iref, of which 2.0 uA is the input leaving through IN | 12.13 uA typ, 13.17 uA max | | tt, fast | extracted | CI |
+| the macro's own current at -2 Iref, the input's share taken out | | 10.14 uA typ, 11.17 uA max | 12 uA | tt, fast | extracted | CI |
+| VDD current, Iref included | zero input, the larger OUT state | 9.45 uA typ, 10.50 uA max | 12 uA | tt, fast | extracted | CI |
+| VDD current, Iref included | +2 Iref | 7.04 uA typ, 7.31 uA max | 12 uA | tt, fast | extracted | CI |
+| power-down supply current | reference off | 19.3 nA | 50 nA | fast | extracted | CI |
+| highest OUT after release | 0.8 uA input | 0.014 % of VDD | 10 % | fast | extracted | CI |
+| release to OUT rising | 1.2 uA input | 1.55 us typ, 1.69 us max | 2 us | tt, slow | extracted | plots, CI |
 | OUT rising edges after release | 1.2 uA input | 1 | 1 | every corner | extracted | CI |
-| CMP trip to the nearer edge of its window | | 0.103 V | at least 0.1 V | fs, 1.08 V, -20 C | extracted | CI |
-| model step error against the transistors | larger of rise and fall | 2.9 % typ, 8.7 % max | 20 % | tt, slow | model against extracted | CI |
+| CMP trip to the nearer edge of its window | Iref 1 uA | 0.119 V | at least 0.1 V | fs, 1.08 V, -20 C | extracted | CI |
+| the same | Iref 0.5 and 4 uA | 0.023 V, missed (see "Iref range") | at least 0.1 V | fs, 1.08 V, -20 C, 4 uA | extracted | CI |
+| model step error against the transistors | larger of rise and fall | 3.0 % typ, 5.6 % max | 20 % | tt, fast | model against extracted | CI |
+| power-up with PD high through a 10 us ramp | highest OUT at 0.8 uA after the release; release to OUT rising at 1.2 uA | 0.014 % of VDD; 1.64 us max | 10 %; 2 us | fs, 1.32 V, 85 C; slow | extracted | CI |
 
 | run | what was run |
 |---|---|
 | CI | `bash .ci/run` on a clean clone, which calls `make test`: both layouts built, then `signoff run` on every configuration in signoff/ |
 | plots | `make plots`, recorded in doc/runs/plots.txt |
+| trip-window | `make trip-window`, recorded in doc/runs/trip_window.txt |
+| wake-iref | `make wake-iref`, recorded in doc/runs/wake_iref.txt |
+| powerup-pd-low | `make powerup-pd-low`, recorded in doc/runs/powerup_pd_low.txt |
 | crossings | `make crossings`, recorded in doc/runs/crossings.txt |
-| records | `make records CORNER=tt`, `slow` and `fast`, recorded in doc/runs/records_tt.txt, records_slow.txt and records_fast.txt |
+| records | `make records CORNER=tt`, `slow` and `fast`, recorded in doc/runs/records_tt.txt, records_slow.txt and records_fast.txt, on the design before the Iref-range changes |
 
 The locked threshold rows hold at tt only. At the other corners the systematic error grows at the ends of the Iref range: at fast it reaches -4.0 % (Ith-) at 0.5 uA and +4.5 % (Ith+) at 4 uA, and at slow +2.3 % (Ith-) at 4 uA (run plots). Within 1 to 3 uA it stays within 3.1 % at every corner.
+
+## Iref range
+
+The thresholds follow Iref from 0.5 to 4 uA at every corner, within 5 % of Iref at both ends (review rows threshold_range_pos and threshold_range_neg, worst +4.17 % (Ith+, ss, 1.08 V, 85 C, 4 uA) and -4.98 % (Ith-, fast, 0.5 uA), run CI). The CMP trip, however, keeps 0.1 V from both edges of its window over the whole range only at tt, fs and fs, 1.32 V, 85 C. At 1.08 V the window's lower edge rises with Iref while the trip does not, and at fast the upper edge falls. Where the margin is under 0.1 V a mismatch draw or a supply step can leave a copy outside its flat range at the decision, so use Iref up to the figure below at each corner (run trip-window, bank and core extracted). Every corner keeps 0.1 V at Iref = 1 uA.
+
+| corner | largest Iref with 0.1 V of trip margin | margin at 4 uA |
+|---|---|---|
+| tt, 1.2 V, 27 C | 4 uA | 0.167 V |
+| slow (ss, 1.08 V, -20 C) | 1.5 uA | 0.031 V |
+| fast (ff, 1.32 V, 85 C) | 2 uA | 0.058 V |
+| sf, 1.2 V, 27 C | 3.5 uA | 0.093 V |
+| fs, 1.2 V, 27 C | 4 uA | 0.105 V |
+| fs, 1.08 V, -20 C | 1 uA | 0.023 V |
+| fs, 1.08 V, 85 C | 2.5 uA, and 0.096 V at 0.5 uA | 0.045 V |
+| fs, 1.32 V, 85 C | 4 uA | 0.164 V |
+| ss, 1.08 V, 85 C | 2.5 uA | 0.059 V |
+| sf, 1.32 V, 85 C | 1.5 uA | 0.042 V |
+| ff, 1.32 V, 85 C, passives wcs | 2 uA | 0.058 V |
+
+The Iref grid is 0.5 uA, and the figure is the largest point up to which every point holds 0.1 V. Over the whole temperature and supply range with all process corners, Iref up to 1 uA keeps the margin, except 0.5 uA at fs, 1.08 V, 85 C. doc/notes/iref-range.md gives the cause and the three attempts.
 
 ## Typical curves
 
@@ -68,7 +98,7 @@ Both thresholds track Iref from 0.5 to 4 uA.
 
 ![threshold error against Iref](plots/thresholds.png)
 
-Over 30 fixed-seed mismatch samples at tt, the threshold error reaches 7.7 % (Ith+) and 9.1 % (Ith-) at the mean plus 3 sigma (run plots).
+Over 30 fixed-seed mismatch samples at tt, the threshold error reaches 7.7 % (Ith+) and 9.0 % (Ith-) at the mean plus 3 sigma (run plots).
 
 ![mismatch spread](plots/mismatch.png)
 
@@ -94,24 +124,24 @@ model/lishyst.sv is a real-number SystemVerilog model of the whole slicer for sy
 
 The model reads its parameters from a file (module parameter PARAMETERS), with one `name value` line each in SI units. The model bench writes that file at each corner from block runs on the corner's netlists: `signoff sim signoff/lishyst.toml model --corner tt` leaves it as spec/model/tt/lishyst.par in its output folder. The model stops with an error when the file is missing, a line is garbled, or a parameter is missing, repeated or out of order.
 
-| parameter | meaning | tt value (run records) |
+| parameter | meaning | tt value (run CI) |
 |---|---|---|
 | icn, icp | copy currents through the switches, CMP at the trip | 1.0044 uA, 1.0048 uA |
-| offset, gain_pos, gain_neg | conveyor output = offset + gain x input | 3.2 nA, 0.983, 0.996 |
-| tau_rise, tau_fall | conveyor delay, first moment of its output step | 99 ns, 101 ns |
+| offset, gain_pos, gain_neg | conveyor output = offset + gain x input | 2.7 nA, 0.984, 0.997 |
+| tau_rise, tau_fall | conveyor delay, first moment of its output step | 97 ns, 99 ns |
 | poles_rise, poles_fall | equal poles that give the spread of that step | 2, 4 |
-| cp_rise, cp_fall | CMP charge over swing from the resting level near the threshold to the trip | 96 fF, 142 fF |
-| v_low, v_low_knee, v_high, v_high_knee | CMP resting levels at -2 Iref, 0.9 Iref, +2 Iref and -0.9 Iref | 0.107, 0.319, 1.181, 1.028 V |
+| cp_rise, cp_fall | CMP charge over swing from the resting level near the threshold to the trip | 98 fF, 141 fF |
+| v_low, v_low_knee, v_high, v_high_knee | CMP resting levels at -2 Iref, 0.9 Iref, +2 Iref and -0.9 Iref | 0.056, 0.279, 1.191, 1.052 V |
 | v_trip | CMP trip | 0.676 V |
-| out_rise, out_fall | CMP at the trip to OUT at VDD/2 | 20 ns, 16 ns |
-| hold | release to the end of the wake-up hold | 0.98 us |
-| i_active, i_powerdown | supply current | 9.8 uA, 0.6 nA |
+| out_rise, out_fall | CMP at the trip to OUT at VDD/2 | 19 ns, 16 ns |
+| hold | release to the end of the wake-up hold | 1.03 us |
+| i_active, i_powerdown | supply current | 9.4 uA, 0.6 nA |
 
 The thresholds follow from the copies and the conveyor: Ith+ = (icn - offset) / gain_pos and Ith- = -(icp + offset) / gain_neg. Between decisions CMP rests where the copies and the conveyor's output are in triode, and that level rises with the input toward the threshold. A decision charges CMP from there to the trip, so its time is t = Cp dV / di after the conveyor's delay, with di the net current of the input and the copy. Power-down forces OUT low. After release, CMP is clamped to VSS and OUT held low for the hold time. The model holds at the Iref of its parameter file. It does not model mismatch, noise or the supply's own dependence, and it takes its resting levels and output delay at the step bench's input of +/-2 Iref.
 
 ### Long records
 
-The model runs records that are too long for the transistors (run records). Each record sends 100,000 random bits (seed 1) at 2 us a bit, +A for a 1 and -A for a 0 with 10 ns edges, and samples OUT in the middle of each bit, as a flop on OUT would. Gaussian white noise is added at the input. Its density is the larger of the two loop states' input-referred noise at 1 MHz from a `.noise` run of the conveyor and the copies at the same corner (benches/noise.sp), so it is an estimate from `.noise` and not a transient noise simulation. The model's conveyor poles filter it as the conveyor would. For the false wake-up rate, the model is powered down and released 5000 times with a constant 0.8 uA input and noise, and the rising edges of OUT are counted over a 20 us listen window after each release. A count of zero is given as its 95 % upper bound, 3.0 divided by the bits or the listening time.
+The model runs records that are too long for the transistors (run records). These records were made on the design before the changes for the Iref range, whose model parameters differ from the table above (at tt v_low was 0.107 V and the hold 0.98 us), and were not run again. Each record sends 100,000 random bits (seed 1) at 2 us a bit, +A for a 1 and -A for a 0 with 10 ns edges, and samples OUT in the middle of each bit, as a flop on OUT would. Gaussian white noise is added at the input. Its density is the larger of the two loop states' input-referred noise at 1 MHz from a `.noise` run of the conveyor and the copies at the same corner (benches/noise.sp), so it is an estimate from `.noise` and not a transient noise simulation. The model's conveyor poles filter it as the conveyor would. For the false wake-up rate, the model is powered down and released 5000 times with a constant 0.8 uA input and noise, and the rising edges of OUT are counted over a 20 us listen window after each release. A count of zero is given as its 95 % upper bound, 3.0 divided by the bits or the listening time.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -146,12 +176,28 @@ The bank holds the reference diode, the two threshold copies and their cascodes 
 
 **Input.** Drive IN from a current source. The verified case is a source of 10 MOhm with 1 pF. IN sits near 0.32 V (tt) at zero input. In power-down a positive input is sunk to VSS and a negative one is drawn through a diode, so IN stays above -0.3 V at -2 uA (-0.218 V at slow, run CI).
 
-**Power-down timing.** Raise PD to power down, and OUT is forced low. On release, OUT is held low while an internal timer runs (0.73 us at fast to 1.23 us at slow, model bench of run records), and then follows the input. A PD pulse of 100 ns is enough to reset the timer (CI, review configuration). Allow 2 us after release before you rely on OUT.
+**Power-down timing.** Raise PD to power down, and OUT is forced low. On release, OUT is held low while an internal timer runs (0.81 us at fast to 1.24 us at slow at Iref = 1 uA, the model bench's hold parameter in run CI; see the table below for other Iref), and then follows the input. A PD pulse of 100 ns is enough to reset the timer (CI, review configuration). Allow 2 us after release before you rely on OUT.
+
+**Wake-up against Iref.** The hold and the first decision both run on copies of Iref, so the wake-up time follows 1/Iref. Release to OUT rising at 1.2 Iref, and the hold (release to the end of the timer), with the bank and core extracted (run wake-iref; the 1 uA row from run CI):
+
+| Iref | hold, tt / slow / fast | release to OUT rising at 1.2 Iref, tt / slow / fast | highest OUT at 0.8 Iref |
+|---|---|---|---|
+| 0.5 uA | 1.73 / 2.11 / 1.21 us | 2.37 / 2.74 / 1.85 us | 0.014 % of VDD |
+| 1 uA | 1.09 / 1.30 / 0.87 us | 1.55 / 1.69 / 1.30 us | 0.014 % of VDD |
+| 4 uA | 0.47 / 0.53 / 0.43 us | 0.63 / 0.66 / 0.58 us | 0.014 % of VDD |
+
+At Iref = 0.5 uA the 2 us that holds at 1 uA is passed at tt and slow, so allow 3 us there.
+
+**Power-up.** Hold PD high while VDD and the reference ramp up, and release it once both have settled. With VDD and Iref ramped from zero in 10 us and PD released 5 us later, OUT stays low at 0.8 Iref and rises once at 1.2 Iref at every review corner (review rows powerup_hold_ramp, powerup_hold_release, powerup_rise_time and powerup_rise_once: OUT at most 0.014 % of VDD at 0.8 Iref, and one rise within 1.64 us at 1.2 Iref, run CI). With PD low through the ramp this does not hold: OUT comes up high at 0.8 Iref at tt and fast and stays there (run powerup-pd-low), because the reference ramps with the supply and a fixed input lies above the momentary Iref, so the slicer rightly decides high and its hysteresis keeps it there. The macro has no power-on reset of its own; PD is its reset (doc/notes/power-up.md).
 
 **Sampling OUT.** OUT is asynchronous, and its delay grows as the input's overdrive beyond the threshold shrinks, because CMP charges with the net current (t = Cp dV / di). For a step to +/-2 Iref OUT settles within 300 ns. Near the thresholds it takes longer, so leave enough time between the input edge and the sampling clock for the smallest overdrive you need (see the long records). The verified load is the D input of one sg13g2_dfrbp_1.
 
 ## Known limits
 
-- The locked stretch rows are missed: the step takes up to 268 ns against 150 ns, and the mismatch error reaches 7.9 % and 10.0 % against 6 % (run CI).
-- The project's own step aim of 250 ns is missed at fast and at several crossings, up to 280 ns.
+- The locked stretch rows are missed: the step takes up to 261 ns against 150 ns, and the mismatch error reaches 8.0 % and 10.0 % against 6 % (run CI).
+- The project's own step aim of 250 ns is missed at fast and at several crossings, up to 292 ns (run crossings).
+- Iref is derated at several corners, down to 1 uA at fs, 1.08 V, -20 C (see "Iref range").
+- At Iref = 0.5 uA the wake-up takes up to 2.74 us (slow).
+- A power-up with PD low can leave OUT high at 0.8 Iref; hold PD high through the supply ramp.
+- The long records were made on the design before the Iref-range changes and were not run again.
 - The conveyor and the output block are simulated from their schematics with estimated wire loads.

@@ -67,7 +67,7 @@ The power-down and wake-hold figures were taken on the first cut (5664 um2), who
 
 **Bias node capacitance.** The extraction gives NG 68 fF, NC 41 fF, PG 29 fF and PC 30 fF, against the 20 fF each that the schematic estimated. Most of it is the 15 um gate contacts of the NMOS array and the long tracks. It slows the wake-up at slow by 0.09 us, which stays within its 2 us limit. The thresholds at tt moved by up to 0.33 % (Ith- at 0.5 uA) while the copies themselves moved by less than 0.2 %, and the cause was not traced.
 
-**Narrow fingers.** Splitting MN0, MN1 and MN2 into 2.25 um fingers raises the NMOS diode's gate voltage, because the kit's model gives a narrower device a higher threshold. At Iref = 4 uA and tt, NG rises from 0.461 to 0.472 V and NC from 0.743 to 0.755 V, and a schematic with the same fingers gives the same voltages, so the shift is the fingers' and not the wiring's (`signoff sim signoff/lishyst_bank.toml bank --corner tt --at iref=4e-6`, extracted and schematic). The NMOS copy then needs 12 mV more at ICN, and the CMP window at 4 uA narrows. The review row trip_margin_4ua reads 0.107 V on the extracted bank against 0.126 V on the schematic (`signoff sim signoff/lishyst_review.toml trip_window --corner tt`), above its 0.1 V limit. At 1 uA the margin hardly moves (0.104 V at fs, 0.078 V at fs, 1.08 V, 85 C, extracted).
+**Narrow fingers.** Splitting MN0, MN1 and MN2 into 2.25 um fingers raises the NMOS diode's gate voltage, because the kit's model gives a narrower device a higher threshold. At Iref = 4 uA and tt, NG rises from 0.461 to 0.472 V and NC from 0.743 to 0.755 V, and a schematic with the same fingers gives the same voltages, so the shift is the fingers' and not the wiring's (`signoff sim signoff/lishyst_bank.toml bank --corner tt --at iref=4e-6`, extracted and schematic). The NMOS copy then needs 12 mV more at ICN, and the CMP window at 4 uA narrows. The review row trip_margin_4ua (since replaced by trip_margin_range at 0.5 and 4 uA) read 0.107 V on the extracted bank against 0.126 V on the schematic (`signoff sim signoff/lishyst_review.toml trip_window --corner tt`), above its 0.1 V limit. At 1 uA the margin hardly moves (0.104 V at fs, 0.078 V at fs, 1.08 V, 85 C, extracted).
 
 **Area.** The first cut kept 0.8 um between rows and 0.7 um between tracks and measured 5664.5 um2. Rows 0.4 um apart and tracks at a 0.6 um pitch bring it to 4708.6 um2. The power-down inverter keeps 1 um to the substrate ring above it, because its gate pad stands 0.28 um above its cell.
 

@@ -4,7 +4,7 @@ With inv1 sized 2/0.13 PMOS and 0.5/0.5 NMOS, the CMP trip fell from 0.67 V at f
 
 Sizing alone does not fix the spread, because the buffer's shift and inv1's trip both follow the PMOS threshold. Fifteen inv1 sizings were swept at tt, slow, fast, sf and fs, and at three crossings (fs and ss at 1.08 V and 85 C, ff at 1.32 V and -20 C). Two of them kept the trip 0.1 V inside every window, and the strong long PMOS (8/1) against a weak long NMOS (0.15/4) had the larger margin. The weak NMOS also limits inv1's current while BUF rests near 0.5 V in the low state, to about 0.9 uA at tt (the supply bench's low state less its high state).
 
-The review configuration holds this as trip_margin at five corners and trip_margin_4ua at 4 uA.
+The review configuration holds this as trip_margin at 1 uA, and as trip_margin_range at 0.5 and 4 uA (see the note on the CMP window over the Iref range).
 
 ## Skewed crossings
 

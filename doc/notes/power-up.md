@@ -4,13 +4,13 @@ The macro has no power-on reset of its own, and PD serves as its reset. While PD
 
 ## Sequence
 
-You must hold PD high while VDD and the reference ramp up, and release it once both have settled. The powerup bench (benches/powerup.sp) ramps VDD and Iref from zero to their final values in 10 us with PD following VDD, and releases PD 5 us after the ramp. The input current is present from the start, through 10 MOhm and 1 pF returned to the zero-input IN voltage. The review rows hold this sequence at all eleven corners of the review configuration, with the bank and core extracted (`signoff sim signoff/lishyst_review.toml powerup -j 2`).
+You must hold PD high while VDD and the reference ramp up, and release it once both have settled. The powerup bench (benches/powerup.sp) ramps VDD and Iref from zero to their final values in 10 us with PD following VDD, and releases PD 5 us after the ramp. The input current is present from the start, through 10 MOhm and 1 pF returned to the zero-input IN voltage. The review rows hold this sequence at all eleven corners of the review configuration, with the bank and core extracted (`signoff sim signoff/lishyst_review.toml powerup -j 2`; the figures below are from the CI run of the design as built).
 
 | row | limit | figure | where |
 |---|---|---|---|
 | highest OUT from the end of the ramp to the release at 0.8 uA | 10 % of VDD | 0.00027 % | fs, 1.32 V, 85 C |
-| highest OUT after the release at 0.8 uA | 10 % of VDD | 0.013 % | fs, 1.32 V, 85 C |
-| release to OUT rising at 1.2 uA | 2 us | 1.61 us | slow |
+| highest OUT after the release at 0.8 uA | 10 % of VDD | 0.014 % | fs, 1.32 V, 85 C |
+| release to OUT rising at 1.2 uA | 2 us | 1.64 us | slow |
 | OUT rising edges after the release at 1.2 uA | 1 | 1 | every corner |
 
 ## Power-up with PD low

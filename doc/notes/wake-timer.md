@@ -22,13 +22,15 @@ Power-down at fast reads 19.2 nA as before (`signoff sim signoff/lishyst.toml po
 
 ## Wake-up against Iref
 
-The hold and the decision both run on copies of Iref, so the wake-up time follows 1/Iref. `make wake-iref` records wake_rise at 1.2 Iref and wake_hold at 0.8 Iref at Iref = 0.5 and 4 uA in doc/runs/wake_iref.txt. The 1 uA column comes from the run behind the table above. Every figure has the bank and core extracted.
+The hold and the decision both run on copies of Iref, so the wake-up time follows 1/Iref. `make wake-iref` records wake_rise at 1.2 Iref and wake_hold at 0.8 Iref at Iref = 0.5 and 4 uA in doc/runs/wake_iref.txt. The table gives that record on the design as built, after the changes for the Iref range (see the note on the CMP window), and the 1 uA row from the CI run of the same design. Every figure has the bank and core extracted.
 
 | Iref | hold, tt / slow / fast | release to OUT rising at 1.2 Iref, tt / slow / fast | highest OUT at 0.8 Iref |
 |---|---|---|---|
-| 0.5 uA | 1.72 / 2.12 / 1.18 us | 2.37 / 2.71 / 1.83 us | 0.012 % of VDD |
-| 1 uA | 1.10 / 1.30 / 0.86 us | 1.53 / 1.64 / 1.29 us | 0.012 % of VDD |
-| 4 uA | 0.47 / 0.54 / 0.43 us | 0.61 / 0.62 / 0.57 us | 0.012 % of VDD |
+| 0.5 uA | 1.73 / 2.11 / 1.21 us | 2.37 / 2.74 / 1.85 us | 0.014 % of VDD |
+| 1 uA | 1.09 / 1.30 / 0.87 us | 1.55 / 1.69 / 1.30 us | 0.014 % of VDD |
+| 4 uA | 0.47 / 0.53 / 0.43 us | 0.63 / 0.66 / 0.58 us | 0.014 % of VDD |
+
+Before those changes the same runs read 2.37 / 2.71 / 1.83 us at 0.5 uA and 0.61 / 0.62 / 0.57 us at 4 uA.
 
 At Iref = 0.5 uA the wake-up misses 2 us at tt and slow. OUT stays low at 0.8 Iref at both ends of the range.
 
