@@ -40,8 +40,9 @@ XMNc1 a1 IN VSS VSS sg13_lv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMNc1C a1c VB a1 VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMNc1X a1x PDB a1c VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * MPf1's and MPo1's cascodes at W/L 8, so that MPo1 keeps its drain voltage at 4 uA, where it carries up to 1.8 Iref.
-* 0.5 um long, so that CMP carries no more drain than at 4/1. The two are equal, because a wider
-* MPo1C alone gave MPo1 more drain voltage than MPf1 and moved Ith+ by -13 % at 0.5 uA and slow.
+* 0.5 um long, so that CMP carries no more drain than at 4/1. The two are equal, because widening only the
+* output cascodes (MPo1C and MNo2C) set each output at another drain voltage than its diode branch and moved Ith+
+* by -13 % at 0.5 uA and slow.
 XMPf1C a1x PC f1s VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMPf1 f1s a1x VDD VDD sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMPo1 o1s a1x VDD VDD sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u

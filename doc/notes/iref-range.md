@@ -10,8 +10,8 @@ The trip is inv1's switching point seen through the two followers, so it follows
 
 Every figure is the trip margin from `signoff sim signoff/lishyst_review.toml trip_window --at iref=5e-7,4e-6 -j 8` with the bank and core extracted, unless a line says schematic. Step times come from `signoff sim signoff/lishyst.toml step` on the same netlists.
 
-1. Clamp gates swapped. XMNCM moved from PG to PC, which stands lower at low Iref, and XMPCL from PC to PG, because PC falls with Iref and brought that clamp to the trip at 4 uA and 85 C. The MPo1 and MNo2 cascodes were widened to 8/1. At 0.5 uA every corner then held 0.126 V or more, and at 4 uA fast rose to 0.058 V, but slow stayed at 0.0074 V and fs, 1.08 V, -20 C at 0.0065 V. The widened output cascodes, without their partners in the diode branches, gave MPo1 more drain voltage than MPf1 and moved Ith+ at 0.5 uA and slow to -12.9 % (schematic); the cascodes are now equal in each pair.
-2. Weaker NC-gated clamp. XMNCL went from 0.5/2 to 0.15/4. At 4 uA slow rose to 0.031 V, fs, 1.08 V, -20 C to 0.023 V, fs, 1.08 V, 85 C to 0.045 V and ss, 1.08 V, 85 C to 0.059 V. The lower edge is then the NMOS copy and the conveyor's negative output, not the clamp. The cost is step time: with CMP resting lower the step up at tt went from 228 to 252 ns (schematic). Without XMNCL at all, slow reached 0.076 V and ss, 1.08 V, 85 C 0.091 V (schematic), but the step up at slow went from 226 to 252 ns, and that was not taken.
+1. Clamp gates swapped. XMNCM moved from PG to PC, which stands lower at low Iref, and XMPCL from PC to PG, because PC falls with Iref and brought that clamp to the trip at 4 uA and 85 C. The MPo1 and MNo2 cascodes were widened to 8/1. At 0.5 uA every corner then held 0.126 V or more, and at 4 uA fast rose to 0.058 V, but slow stayed at 0.0074 V and fs, 1.08 V, -20 C at 0.0065 V. The widened output cascodes, without their partners in the diode branches, set each output at another drain voltage than its diode branch and moved Ith+ at 0.5 uA and slow to -12.9 % (schematic); the cascodes are now equal in each pair.
+2. Weaker NC-gated clamp. XMNCL went from 0.5/2 to 0.15/4. At 4 uA slow rose to 0.031 V, fs, 1.08 V, -20 C to 0.023 V, fs, 1.08 V, 85 C to 0.045 V and ss, 1.08 V, 85 C to 0.059 V. At slow the NMOS copy's window, which holds the clamps, then ends at 0.436 V; with XMNCL taken out it ends at 0.362 V and the conveyor's negative output, at 0.384 V, sets the edge (schematic). The cost is step time: with CMP resting lower the step up at tt went from 228 to 252 ns (schematic). Without XMNCL at all, slow reached 0.076 V and ss, 1.08 V, 85 C 0.091 V (schematic), but the step up at slow went from 226 to 252 ns, and that was not taken.
 3. Wider conveyor outputs. MNf2 and MNo2 went from 3/10 to 6/10 and MPf1 and MPo1 from 4/4 to 8/4 on top of attempt 2 (schematic). At 4 uA fast rose from 0.059 to 0.083 V and sf, 1.32 V, 85 C from 0.042 to 0.062 V, and the cold corners did not move. The step up at fast took 296.4 ns against the 300 ns limit, so this was not taken.
 
 ## What was kept
