@@ -140,7 +140,7 @@ The plan was reviewed before design work by reading it against the specification
    * - F23
      - The VDD current at the signal's levels was not reported: 13.1 to 13.4 uA at -2 Iref, of which 2 uA is the input, while the datasheet said "under 10 uA".
      - serious
-     - Review rows report the VDD current at -2, 0 and +2 Iref at every review corner, and hold the macro's own current, the VDD current less the input's share at -2 Iref, within 12 uA. The datasheet gives all three levels with the input's share named.
+     - Review rows report the VDD current at -2, 0 and +2 Iref at every review corner, and hold the macro's own current, the VDD current less the input's share at -2 Iref, within 12 uA. The datasheet gives all three levels with the input's share named. No change was made for the clamp alone, but the weaker low CMP clamps of F21 pass less: at -2 Iref the VDD current fell from 13.13, 13.21 and 13.35 uA to 12.13, 11.55 and 13.17 uA at tt, slow and fast.
      - Review rows supply_own_negative, supply_own_zero and supply_own_positive, 11.17, 10.50 and 7.31 uA at fast, and the totals supply_total_negative, _zero and _positive, 13.17, 10.50 and 7.31 uA at fast, of which 2.0 uA at -2 Iref is the input (CI).
    * - F24
      - The wake timer's capacitor was a MIM, which the specification's device set does not allow.
