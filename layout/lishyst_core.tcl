@@ -178,7 +178,7 @@ place XMNT  nmos 2    0.5  bottom 5.0
 place XMNS  nmos 1    0.5  bottom 8.0
 place XMNF  nmos 4    1    top    11.0
 place_bare XMNH  nmos 0.3  0.13 bottom 14.0
-place_bare XMNCL nmos 0.3  2    bottom 17.2
+place_bare XMNCL nmos 0.15 4    bottom 17.2
 place_bare XMNCM nmos 0.15 5    bottom 27.0
 place XMNFB nmos 1.5  10   bottom 40.5
 place XMNFX nmos 1    0.13 bottom 48.0
@@ -226,6 +226,7 @@ sd XMPS R $L3
 sd XMPCL L $L3
 gate XMNF $L3
 sd XMNH L $L3
+sd XMNCL L $L3
 set x2 [sd XMNCM L $L3]
 track $L3 $x1 $x2
 pin CMP metal3 [expr {($x1 + $x2) / 2.0}] $L3
@@ -233,7 +234,7 @@ pin CMP metal3 [expr {($x1 + $x2) / 2.0}] $L3
 # Route ICN and ICP as mirror images about CMP
 set x1 [sd XMNT R $L1]
 set x2 [sd XMNS L $L1]
-track $L1 $x1 [sd XMNCL L $L1]
+track $L1 $x1 $x2
 pin ICN metal3 [expr {($x1 + $x2) / 2.0}] $L1
 set x1 [sd XMPT R $L5]
 set x2 [sd XMPS L $L5]

@@ -25,9 +25,8 @@ XMPT VSS SWB ICP VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68
 * All three are long and narrow, so that each passes under 1 % of Iref within 0.1 V of the trip.
 * The NMOS clamps are cut during the hold, where they would fight the hold clamp.
 * In power-down HOLD is low, and the PC-gated clamp lifts CMP toward VDD.
-* The NC-gated clamp holds ICN, the NMOS copy's drain, rather than CMP. It keeps the copy near saturation in the
-* low state and feeds CMP through the switch, while at the trip ICN stands well above its level.
-XMNCL cl NC ICN VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* W/L 0.15/4, weak, because NC rises with Iref: at 4 uA and 1.08 V a 0.5/2 clamp held CMP within 10 mV of the trip.
+XMNCL cl NC CMP VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * On PC, which stands below PG at low Iref, so at 0.5 uA and 85 C its leakage stays 0.1 V below the trip.
 * 5 um long, which lifts CMP's resting level where the weak NC-gated clamp left it low: the step up at fast
 * takes 261 ns against 286 ns at 12 um.
