@@ -8,9 +8,9 @@ XMndi PDB PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u p
 
 * replica of MNd and Mcn at half width, sets the common-gate bias VB
 * Iq near Iref in the X branch keeps the fold nodes' smallest current near 0.4 Iref, which the 300 ns step needs
-* 0.6 Iref here gives Iq near 1.5 Iref, because Mcn's drain sits 0.2 V above the replica's and its current rises with it
-XMPQ q1 PG tq VDD sg13_lv_pmos w=2.4u l=4u as=0.816p ad=0.816p ps=5.48u pd=5.48u
-XMPQC VB PC q1 VDD sg13_lv_pmos w=2.4u l=1u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+* 0.4 Iref here gives Iq = Iref, because Mcn's drain sits 0.2 V above the replica's and its current rises with it
+XMPQ q1 PG tq VDD sg13_lv_pmos w=1.6u l=4u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XMPQC VB PC q1 VDD sg13_lv_pmos w=1.6u l=1u as=0.544p ad=0.544p ps=3.88u pd=3.88u
 XMPQX tq PD VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNCR VB VB Y VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNDR Y Y VSS VSS sg13_lv_nmos w=1.5u l=10u as=0.51p ad=0.51p ps=3.68u pd=3.68u
