@@ -175,7 +175,7 @@ set T3 15.9
 
 # Place the NMOS row
 place XMNT  nmos 4    0.5  bottom 5.0
-place XMNS  nmos 2    0.5  bottom 8.0
+place XMNS  nmos 1    0.5  bottom 8.0
 place XMNF  nmos 4    1    top    11.0
 place_bare XMNH  nmos 0.3  0.13 bottom 14.0
 place_bare XMNCL nmos 0.15 4    bottom 17.2
@@ -187,7 +187,7 @@ place_bare XMndi nmos 0.15 0.13 bottom 51.0
 # Place the PMOS row
 # The switch and steering PMOS stand exactly over their NMOS partners, so the two decisions see mirrored wiring.
 place_bare XMNTX pmos 0.5  0.13 top 1.0
-place XMPT  pmos 8    0.5  top 5.0
+place XMPT  pmos 4    0.5  top 5.0
 place XMPS  pmos 8    0.5  top 8.0
 place XMPCL pmos 0.6  4    top 12.5
 place XMPCX pmos 2    0.3  top 17.6

@@ -9,14 +9,17 @@ XMndi PDB PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u p
 * NMOS switch into CMP and steering device to VDD
 * 0.5 um length for its lower threshold, since the gate sees only VDD - CMP
 * CMP and ICN are lifted in power-down, so its gate draws little current there
-XMNS ICN SW CMP VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The switch is 1 um wide to take capacitance off CMP, while XMNT stays at 4 um, because its leakage at 85 C
+* holds Ith+ at 0.5 uA (at 2 um Ith+ rose from 5.0 % to 7.6 % at fast on the schematic).
+XMNS ICN SW CMP VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNT ts SWB ICN VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNTX ts PD VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * PMOS switch into CMP and steering device to VSS
 * its gate sees only CMP, about 0.5 V at the slow corner, so it is wide
+* At 4 um Ith- at fast and 0.5 uA fell from -4.98 % to -5.07 %, so it keeps 8 um. Its steering device is 4 um.
 XMPS ICP SW CMP VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMPT VSS SWB ICP VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMPT VSS SWB ICP VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * CMP clamps
 * They keep the copies out of deep triode, so CMP starts each decision 0.2 to 0.4 V from the trip.
