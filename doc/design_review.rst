@@ -30,7 +30,7 @@ The plan was reviewed before design work by reading it against the specification
    * - F4
      - The CMP window closes at Iref = 4 uA.
      - serious
-     - Switches are 2/0.5 NMOS and 8/0.5 PMOS, and the cascode bias leaves the NMOS and PMOS copies 0.41 and 0.34 V of drain voltage at 4 uA.
+     - Switches are 1/0.5 NMOS and 8/0.5 PMOS, and the cascode bias leaves the NMOS and PMOS copies 0.41 and 0.34 V of drain voltage at 4 uA.
      - thresholds at tt and 4 uA (2.05 %), and trip_margin_range at 4 uA, 0.167 V at tt but missed at the cold 1.08 V corners and at fast (F21).
    * - F5
      - The mismatch budget does not close at 1.25 % a stage.

@@ -9,8 +9,8 @@ XMndi PDB PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u p
 * NMOS switch into CMP and steering device to VDD
 * 0.5 um length for its lower threshold, since the gate sees only VDD - CMP
 * CMP and ICN are lifted in power-down, so its gate draws little current there
-* The switch is 1 um wide to take capacitance off CMP, while XMNT stays at 4 um, because its leakage at 85 C
-* holds Ith+ at 0.5 uA (at 2 um Ith+ rose from 5.0 % to 7.6 % at fast on the schematic).
+* The switch is 1 um wide to take capacitance off CMP. XMNT stays at 4 um, because at 2 um Ith+ at fast and
+* 0.5 uA rose from 5.0 % to 7.6 % on the schematic.
 XMNS ICN SW CMP VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNT ts SWB ICN VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNTX ts PD VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -22,7 +22,7 @@ XMPS ICP SW CMP VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.6
 XMPT VSS SWB ICP VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * CMP clamps
-* They keep the copies out of deep triode, so CMP starts each decision 0.2 to 0.4 V from the trip.
+* They keep the copies out of deep triode. With the weak sizes below, CMP rests within 0.09 V of VSS or VDD between decisions.
 * The NC-gated device sets the low level at slow and the PC-gated one at fast, where the trip is higher.
 * All three are long and narrow, so that each passes under 1 % of Iref within 0.1 V of the trip.
 * The NMOS clamps are cut during the hold, where they would fight the hold clamp.
