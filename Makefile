@@ -24,7 +24,7 @@ SYSTEM_PYTHON := $(or $(shell PATH='$(SYSTEM_PATH)'; command -v python3),python3
 export PATH := $(VENV)/bin:$(SYSTEM_PATH)
 PYTHON_PACKAGES := pytest matplotlib
 
-.PHONY: all function layout views tools python deps test pytest signoff pending review-runs trip-window powerdown-input wake-pulse wake-strong crossings plots records records-corners ber-plot
+.PHONY: all function layout views tools python deps test pytest signoff pending review-runs trip-window powerdown-input wake-pulse wake-strong crossings plots records records-corners ber-plot decision
 
 # whole slicer at typical: 16-bit pattern into the flop
 all: function
@@ -172,6 +172,7 @@ PLOTS_RECORD := $(RUNS)/plots.txt
 IREFS := 5e-7,1e-6,1.5e-6,2e-6,2.5e-6,3e-6,3.5e-6,4e-6
 PLOT_CORNERS := tt,slow,fast
 DRAW := PYTHONPATH=. python3 doc/plots
+comma := ,
 
 # signoff sim of $(1) into $(PLOTS)/$(2), failing above exit status $(3)
 define plot_sim
@@ -202,6 +203,21 @@ plots: layout python
 	$(call plot_draw,wakeup,wakeup)
 	$(call plot_draw,mismatch,mismatch)
 	$(call plot_draw,step,model)
+
+# decision time against overdrive from 5 to 200 % at tt, slow and fast, recorded with its plot, failures too
+# The review row holds the time to 2 us at 10 % only, so signoff exits 1 when a smaller overdrive takes longer.
+LEVELS := 1.05,1.1,1.2,1.3,1.5,2,2.5,3
+DECISION := $(RUNS)/decision.txt
+
+decision: layout python
+	mkdir -p $(RUNS) $(PLOTS)
+	echo "# written by make $@ from signoff sim $(REVIEW) decision and doc/plots/decision.py, $(NETLISTS)" > $(DECISION)
+	signoff sim $(REVIEW) decision --corner $(PLOT_CORNERS) --at level=$(LEVELS),$(subst $(comma),$(comma)-,-$(LEVELS)) \
+	  --out $(PLOTS)/decision -j $(JOBS) 2>&1 | tee $(PLOTS)/decision.log | tee -a $(DECISION); \
+	  status=$$?; echo "signoff sim exit status $$status, accepted up to 1" | tee -a $(DECISION); test $$status -le 1
+	@test $$(grep -c "^decision .* time_ns=" $(PLOTS)/decision.log) -eq 48 || \
+	  { echo "error: not 48 runs of decision printed time_ns" | tee -a $(DECISION); exit 1; }
+	$(DRAW)/decision.py $(PLOTS)/decision doc/plots/decision.png 2>&1 | tee -a $(DECISION)
 
 # long noisy records on the real-number model at one corner, failures too
 # The model and noise benches come first, so the model's parameters and its noise share one run.

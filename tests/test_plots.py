@@ -14,6 +14,7 @@ CASES = ROOT / "tests" / "cases" / "plots"
 
 # import the generators as make plots runs them, with their folder on the path
 sys.path.insert(0, str(ROOT / "doc" / "plots"))
+import decision  # noqa: E402
 import hysteresis  # noqa: E402
 import mismatch  # noqa: E402
 import runs  # noqa: E402
@@ -393,3 +394,52 @@ def test_step_conditions_from_the_header(tmp_path):
 def test_step_plot_without_its_run_fails(tmp_path):
     with pytest.raises(MeasureError, match="holds no step.dat"):
         step.draw([str(tmp_path), str(tmp_path / "step.png")])
+
+
+# decision time against overdrive
+
+def test_decision_levels_of_a_real_run(tmp_path):
+    print("decision sweep at 5, 50 and 200 % overdrive, both signs, three corners")
+    times, folders = decision.levels(runs.table(with_case(tmp_path, "decision_values.csv")))
+    assert len(times) == 18
+    assert times[("tt", 1.05)] == pytest.approx(1269.28)
+    assert times[("fast", -3.0)] == pytest.approx(152.05)
+    assert folders[("slow", -1.5)] == "slow_level_-1.5"
+
+
+@pytest.mark.parametrize("where, reason", [("tt level=abc", "not a number"), ("tt iref=1e-06", "not at one corner and level"),
+                                           ("tt level=0.9", "inside the thresholds")])
+def test_decision_levels_with_a_bad_place_fail(tmp_path, where, reason):
+    folder = with_table(tmp_path, HEADER + f"decision_time,{where},300,ns,schematic\n")
+    with pytest.raises(MeasureError, match=reason):
+        decision.levels(runs.table(folder))
+
+
+def decision_folder(folder, levels, skip=None):
+    """Decision runs at every corner, each level taking 1000 / (100 overdrive) us, falling steps 10 % longer."""
+    text = HEADER
+    for corner in runs.CORNERS:
+        for level in levels:
+            where = f"{corner} level={level!r}"
+            with_run(folder, "decision", where.replace(" ", "_").replace("=", "_"), corner)
+            if (corner, level) != skip:
+                ns = 1000 / ((abs(level) - 1) * 100) * (1.1 if level < 0 else 1)
+                text += f"decision_time,{where},{ns!r},ns,schematic\n"
+    return with_table(folder, text)
+
+
+def test_decision_plot_prints_both_directions(tmp_path, capsys):
+    print("rising and falling decisions at 10 and 100 % overdrive")
+    folder = decision_folder(tmp_path / "runs", [1.1, 2.0, -1.1, -2.0])
+    decision.draw([str(folder), str(tmp_path / "decision.png")])
+    out = capsys.readouterr().out
+    assert "slow rising at 10 % overdrive: 100.0 ns" in out
+    assert "fast falling at 100 % overdrive: 11.0 ns" in out
+    assert (tmp_path / "decision.png").stat().st_size < runs.LARGEST_PNG
+
+
+def test_decision_plot_with_a_point_missing_fails(tmp_path):
+    folder = decision_folder(tmp_path / "runs", [1.1, 2.0, -1.1, -2.0], skip=("tt", -2.0))
+    with pytest.raises(MeasureError, match="same levels of both signs|no decision_time figure at tt level=-2"):
+        decision.draw([str(folder), str(tmp_path / "decision.png")])
+    assert not (tmp_path / "decision.png").exists()
