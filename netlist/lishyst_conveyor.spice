@@ -21,7 +21,8 @@ XMNd IN IN VSS VSS sg13_lv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMcn dd VB IN VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * MPd is wide to leave Mcn headroom at 1.08 V and -20 C
 * its low-voltage cascode gives it the same drain voltage as its copy
-XMPdC dd PC dds VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* W/L 16, because at 4/1 the cascode ran out of gate drive near 6 uA, Mcn fell into triode and X went below VSS
+XMPdC dd PC dds VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMPd dds dd t0 VDD sg13_lv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * Cut-off at 0.3 um, because it feeds MPd's gate current in power-down and a 0.13 um PMOS leaks 4 nA/um
 * at 85 C against 0.5 nA/um. At 2 um it adds a few mV to the X branch over a 1/0.13.
@@ -52,7 +53,8 @@ XMPo1C CMP PC o1s VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.6
 XMPc2 a2s dd t2 VDD sg13_lv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * same cut-off as MPdX
 XMPc2X t2 PD VDD VDD sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPc2C a2 PC a2s VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* equal to MPdC
+XMPc2C a2 PC a2s VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * MNf2's and MNo2's cascodes: W/L 8 and equal, as on the positive path. At 8/1 Ith- at 0.5 uA and fast moved from
 * -5.0 % to -0.1 %, but the drain on CMP slowed the step up at fast from 281 to 293 ns.
 XMNf2C a2 NC f2s VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
