@@ -24,11 +24,6 @@ XMcn dd VB IN VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * W/L 16, because at 4/1 the cascode ran out of gate drive near 6 uA, Mcn fell into triode and X went below VSS
 XMPdC dd PC dds VDD sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMPd dds dd t0 VDD sg13_lv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* keep-alive from dd into X, in its own well
-* With Mcn cut off by a positive overload, dd floated up to the cascode's source and took 50 ns to come back.
-* This device holds MPd near its +2 uA current instead. It returns its current to X, so both copies see it and
-* the output gains no offset. Gated from Y, because from VB it stays off at 1.08 V and 85 C.
-XMPK IN Y dd dd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * Cut-off at 0.3 um, because it feeds MPd's gate current in power-down and a 0.13 um PMOS leaks 4 nA/um
 * at 85 C against 0.5 nA/um. At 2 um it adds a few mV to the X branch over a 1/0.13.
 XMPdX t0 PD VDD VDD sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
