@@ -65,6 +65,13 @@ XMNo2 o2s a2 s2 VSS sg13_lv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMNo2X s2 PDB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNo2C CMP NC o2s VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
+* keep-alive from dd into X, in its own well
+* Placed last, so that the devices above keep their mismatch draws.
+* With Mcn cut off by a positive overload, dd floated up to the cascode's source and took 50 ns to come back.
+* This device holds MPd near its +2 uA current instead, and returns that current to X, so both copies see it.
+* Gated from VB, because from Y it carried enough at fast and 0.5 uA to move both thresholds by 1.1 % of Iref.
+XMPK IN VB dd dd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
 * wire loads
 C1 IN VSS 20f
 C2 dd VSS 10f
