@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the specification, the locked limits, the seed paper (Chong and Smith, "A CMOS current comparator with well-controlled hysteresis", sections "Basic principle" and "Silicon implementation") and the kit's model cards. A second review of the plan added R1 to R3, a review of the first cut added F14 to F19, the drawn bank and core added F20, and their review added F21 to F30; F27 to F29 are not fixed yet and stand in signoff/pending. The table keeps each finding with its failing case, the fix and the run that covers it. Every figure comes from the CI run of the design as built, with the bank and core extracted (``bash .ci/run`` on a clean clone, which calls ``make test`` and so ``signoff run`` of every configuration), unless the row names another run; those runs are the make targets recorded in doc/runs/ on the same design.
+The plan was reviewed before design work by reading it against the specification, the locked limits, the seed paper (Chong and Smith, "A CMOS current comparator with well-controlled hysteresis", sections "Basic principle" and "Silicon implementation") and the kit's model cards. A second review of the plan added R1 to R3, a review of the first cut added F14 to F19, the drawn bank and core added F20, and their review added F21 to F30; F27 is partly fixed, F28 and F29 are not fixed yet, and all three stand in signoff/pending. The table keeps each finding with its failing case, the fix and the run that covers it. Every figure comes from the CI run of the design as built, with the bank and core extracted (``bash .ci/run`` on a clean clone, which calls ``make test`` and so ``signoff run`` of every configuration), unless the row names another run; those runs are the make targets recorded in doc/runs/ on the same design.
 
 .. list-table::
    :header-rows: 1
@@ -157,6 +157,11 @@ The plan was reviewed before design work by reading it against the specification
      - serious
      - ``make`` builds both layouts and the Python environment before the function bench. The environment is made in build/venv from the system's python3 with its site packages visible, so the kit's klayout module stays importable, and build/venv/bin leads PATH for every recipe. ``.ci/run`` installs make, python3 and python3-venv and checks for the tools that it cannot install.
      - ``make`` and ``make test`` on a clean clone with Debian's python3 first on PATH and an empty HOME, recorded in doc/runs/setup.txt: ``make`` 51 s, bits_right=16; ``make test`` through ``bash .ci/run`` 773 s, 339 tests passed, SIGNOFF PASS on three configurations and OPEN on the review configuration with its pending row only.
+   * - F27
+     - After -6 uA a step to +2 uA took 340.7, 448.1 and 333.2 ns at tt, slow and fast, and IN fell to -0.432 V at slow. After +6 uA the step to -2 uA missed 300 ns at six hot corners, up to 317.6 ns at fs, 1.08 V, 85 C.
+     - serious
+     - Partly fixed (doc/notes/overload.md). MPdC and MPc2C went from 4/1 to 8/0.5, because the 4/1 cascode capped MPd's branch just under 6 uA and the rest of the input came out of X. A keep-alive PMOS (XMPK, 0.15/10, gate on VB) from dd into X holds MPd on under a positive overload. A keep-alive gated from Y moved the thresholds at fast and 0.5 uA by 1.1 % and was dropped. Recovery still misses 300 ns at three hot crossings, where the plain step is slowest and the fold node a2 carries the whole overload. The rows stay in signoff/pending.
+     - Review rows overload_in_low and overload_in_high at every review corner, 0.161 V (fast) and 0.593 V (ss, 1.08 V, 85 C). Review rows overload_recovery_up and overload_recovery_down, missed: 314.1 ns at ss, 1.08 V, 85 C and 312.4 ns at fs, 1.08 V, 85 C, met at eight of eleven corners (``signoff sim signoff/lishyst_review.toml overload -j 2``, bank and core extracted).
    * - F30
      - With PD low while VDD and the reference ramp from zero in 10 us, OUT came up high at fast with 0.8 uA at IN and stayed there.
      - serious
