@@ -61,7 +61,7 @@ Attempts 1 and 3. XMPK is new, MPdC and MPc2C are resized, and the wake timer's 
 | fast | 289.4, 296.0 | 0.161 | 0.523 | 257.7, 251.3 |
 | sf | 273.5, 265.7 | 0.235 | 0.552 | 250.5, 219.5 |
 | fs | 255.8, 276.8 | 0.203 | 0.516 | 234.3, 231.0 |
-| fs, 1.08 V, -20 C | 226.6, 252.3 | 0.224 | 0.501 | not run |
+| fs, 1.08 V, -20 C | 226.6, 252.3 | 0.224 | 0.501 | 208.1, 210.3 |
 | fs, 1.08 V, 85 C | 300.1, 312.4 | 0.173 | 0.538 | 272.4, 258.2 |
 | fs, 1.32 V, 85 C | 293.6, 305.4 | 0.173 | 0.539 | 264.3, 257.7 |
 | ss, 1.08 V, 85 C | 314.1, 311.9 | 0.200 | 0.593 | 287.4, 252.6 |
@@ -72,7 +72,7 @@ The rows on IN hold at every corner. Recovery holds within 300 ns at eight of th
 
 ## Other rows on the kept design
 
-The wider cascodes give MPd more drain voltage and move the thresholds slightly, and the supply current at fast rises by 0.07 uA. The table compares the kept design with the CI run of the design before this note. All figures have the bank and core extracted. The runs are `signoff sim signoff/lishyst.toml step supply powerdown wake_hold wake_rise function thresholds --corner tt,slow,fast --samples 0 -j 2`, the same with ramp_lag, `signoff sim signoff/lishyst.toml thresholds --corner slow,fast --samples 30 -j 2`, `signoff sim signoff/lishyst.toml model --corner tt,slow,fast -j 2`, `signoff sim signoff/lishyst_review.toml powerdown_input trip_window -j 2`, `signoff sim signoff/lishyst_review.toml step powerdown --corner sf,fs,fs_108_85,fs_132_85,sf_132_85,ss_108_85,ff_wcs --samples 0 -j 2` and `signoff sim signoff/lishyst_review.toml overload thresholds --samples 0 -j 2`.
+The wider cascodes give MPd more drain voltage and move the thresholds slightly, and the supply current at +2 Iref and fast rises by 0.32 uA. The table compares the kept design with the CI run of the design before this note. All figures have the bank and core extracted. The runs are `signoff sim signoff/lishyst.toml step supply powerdown wake_hold wake_rise function thresholds --corner tt,slow,fast --samples 0 -j 2`, the same with ramp_lag, `signoff sim signoff/lishyst.toml thresholds --corner slow,fast --samples 30 -j 2`, `signoff sim signoff/lishyst.toml model --corner tt,slow,fast -j 2`, `signoff sim signoff/lishyst_review.toml powerdown_input trip_window -j 2`, `signoff sim signoff/lishyst_review.toml step powerdown --corner sf,fs,fs_108_85,fs_132_85,sf_132_85,ss_108_85,ff_wcs --samples 0 -j 2`, the same at fs_108_m20 for step alone, `signoff sim signoff/lishyst_review.toml supply_levels wake_pulse wake_rise powerup --samples 0 -j 2` and `signoff sim signoff/lishyst_review.toml overload thresholds --samples 0 -j 2`.
 
 | row | limit | before | kept |
 |---|---|---|---|
@@ -94,6 +94,10 @@ The wider cascodes give MPd more drain voltage and move the thresholds slightly,
 | release to OUT rising at 1.2 uA | 2 us | 1.69 us | 1.69 us (slow) |
 | CMP trip margin at 1 uA | 0.1 V | 0.119 V | 0.119 V (fs, 1.08 V, -20 C) |
 | model step error | 20 % | 5.61 % | 7.68 % (fast) |
+| supply at -2 Iref less the input's share, 0 and +2 Iref | 12 uA | 11.17, 10.50, 7.31 uA (fast) | 11.19, 10.57, 7.63 uA (fast) |
+| release to OUT rising at 2 uA | 2 us | 1.37 us | 1.39 us (slow) |
+| highest OUT after a 100 ns power-down | 10 % of VDD | 0.013 % | 0.013 % (fs, 1.32 V, 85 C) |
+| power-up, release to OUT rising at 1.2 uA | 2 us | 1.64 us | 1.64 us (slow) |
 | bits of the 16-bit pattern | 16 | 16 | 16 |
 
 ## What remains
