@@ -24,7 +24,7 @@ SYSTEM_PYTHON := $(or $(shell PATH='$(SYSTEM_PATH)'; command -v python3),python3
 export PATH := $(VENV)/bin:$(SYSTEM_PATH)
 PYTHON_PACKAGES := pytest matplotlib
 
-.PHONY: all function layout views tools python deps test pytest signoff pending review-runs trip-window powerdown-input wake-pulse wake-strong crossings plots records records-corners ber-plot
+.PHONY: all function layout views tools python deps test pytest signoff pending review-runs trip-window powerdown-input wake-pulse wake-strong crossings plots records records-corners ber-plot mismatch
 
 # whole slicer at typical: 16-bit pattern into the flop
 all: function
@@ -202,6 +202,18 @@ plots: layout python
 	$(call plot_draw,wakeup,wakeup)
 	$(call plot_draw,mismatch,mismatch)
 	$(call plot_draw,step,model)
+
+# threshold spread on 200 mismatch samples at slow and fast, failures too
+# The statistics come from each sample's post.log, and a sample without both figures fails the target.
+MISMATCH := $(RUNS)/mismatch.txt
+MISMATCH_RUN := signoff sim $(CONFIG) thresholds --corner slow,fast --samples 200
+
+mismatch: layout python
+	mkdir -p $(RUNS) build/signoff
+	echo "# written by make $@ from $(MISMATCH_RUN), $(NETLISTS)" > $(MISMATCH)
+	$(MISMATCH_RUN) -j $(JOBS) --out build/signoff/mismatch 2>&1 | tee build/signoff/mismatch.log | tee -a $(MISMATCH); \
+	  status=$$?; echo "signoff sim exit status $$status, accepted up to 1" | tee -a $(MISMATCH); test $$status -le 1
+	python3 -m measure.mismatch build/signoff/mismatch --corner slow,fast --samples 200 2>&1 | tee -a $(MISMATCH)
 
 # long noisy records on the real-number model at one corner, failures too
 # The model and noise benches come first, so the model's parameters and its noise share one run.
