@@ -57,10 +57,10 @@ XMPc2C a2 PC a2s VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * -5.0 % to -0.1 %, but the drain on CMP slowed the step up at fast from 281 to 293 ns.
 XMNf2C a2 NC f2s VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNf2 f2s a2 s2f VSS sg13_lv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* source cut-offs, long enough to degenerate the fold by about 17 mV at 1 uA and slow
-XMNf2X s2f PDB VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* source cut-off, matched by the one in MNo2's source
+XMNf2X s2f PDB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNo2 o2s a2 s2 VSS sg13_lv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMNo2X s2 PDB VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNo2X s2 PDB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNo2C CMP NC o2s VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * wire loads
