@@ -17,7 +17,7 @@ XMNDR Y Y VSS VSS sg13_lv_nmos w=1.5u l=10u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * X branch, translinear with the replica
 * MNd stays connected in power-down, so a positive input still sinks and X is settled at wake-up
-XMNd IN IN VSS VSS sg13_lv_nmos w=6u l=20u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMNd IN IN VSS VSS sg13_lv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMcn dd VB IN VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * MPd is wide to leave Mcn headroom at 1.08 V and -20 C
 * its low-voltage cascode gives it the same drain voltage as its copy
@@ -34,7 +34,7 @@ XMNNX nx PD VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68
 XMNNP nx nx IN VSS sg13_lv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * positive path, NMOS copy of MNd folded into a PMOS diode
-XMNc1 a1 IN VSS VSS sg13_lv_nmos w=6u l=20u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMNc1 a1 IN VSS VSS sg13_lv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * cascode from VB, a copy of Mcn, holds the copy's drain near X
 * Twice Mcn's width centres the two thresholds at slow, where Ith- has the larger spread.
 XMNc1C a1c VB a1 VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
