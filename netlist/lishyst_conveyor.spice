@@ -53,15 +53,15 @@ XMPc2 a2s dd t2 VDD sg13_lv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * same cut-off as MPdX
 XMPc2X t2 PD VDD VDD sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPc2C a2 PC a2s VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* MNf2's and MNo2's cascodes: equal, and at W/L 16, so that their lower gate-source voltage gives MNo2 back the
-* drain voltage that its source device takes.
-XMNf2C a2 NC f2s VSS sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* MNf2's and MNo2's cascodes: W/L 8 and equal, as on the positive path. At 8/1 Ith- at 0.5 uA and fast moved from
+* -5.0 % to -0.1 %, but the drain on CMP slowed the step up at fast from 281 to 293 ns.
+XMNf2C a2 NC f2s VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNf2 f2s a2 s2f VSS sg13_lv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* source cut-offs, long enough to degenerate the fold by about 17 mV at 1 uA and slow
-XMNf2X s2f PDB VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* source cut-off, matched by the one in MNo2's source
+XMNf2X s2f PDB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNo2 o2s a2 s2 VSS sg13_lv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMNo2X s2 PDB VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNo2C CMP NC o2s VSS sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMNo2X s2 PDB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNo2C CMP NC o2s VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * wire loads
 C1 IN VSS 20f

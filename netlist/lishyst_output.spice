@@ -60,15 +60,14 @@ XMPdX dt RUNB VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.
 * same size as MPc2, and its cut-off as MPc2X
 XMPc2R A2R ddr ct VDD sg13_lv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMPc2X ct RUNB VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* same sizes as MNf2 and its source device
-XMNf2R A2R A2R fx VSS sg13_lv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMNf2RX fx RUN VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* same size as MNf2
+XMNf2R A2R A2R VSS VSS sg13_lv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * last copy pulls VT down
 * same size as MNo2, so it carries the replica current and stands in for MNo2's gate area
 XMNt VT A2R tx VSS sg13_lv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* same size as MNo2's source device
-XMNtX tx RUN VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* cut-off as in the conveyor's copies
+XMNtX tx RUN VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * timer capacitor, PMOS gate with source, drain and well on VDD
 * It sits between VT and VDD, so VT starts at VDD with no charge on it and follows supply steps together with
