@@ -157,6 +157,11 @@ The plan was reviewed before design work by reading it against the specification
      - serious
      - ``make`` builds both layouts and the Python environment before the function bench. The environment is made in build/venv from the system's python3 with its site packages visible, so the kit's klayout module stays importable, and build/venv/bin leads PATH for every recipe. ``.ci/run`` installs make, python3 and python3-venv and checks for the tools that it cannot install.
      - ``make`` and ``make test`` on a clean clone with Debian's python3 first on PATH and an empty HOME, recorded in doc/runs/setup.txt: ``make`` 51 s, bits_right=16; ``make test`` through ``bash .ci/run`` 773 s, 339 tests passed, SIGNOFF PASS on three configurations and OPEN on the review configuration with its pending row only.
+   * - F29
+     - The locked mismatch rows draw 30 fixed samples, and the Ith- margin at slow rested on which 30 they were. CI's set reads 9.96 % at slow, and the five following sets of 30 of the same 200 samples read 9.19 to 13.16 %.
+     - serious
+     - ``make mismatch`` runs the thresholds bench on 200 samples at slow and fast and records the mean, sigma and mean +/- 3 sigma of both thresholds, failing on a missing or garbled sample. A variance budget with mismatch on one device group at a time puts 46 % of the Ith- variance at slow in the negative fold (MNf2, MNo2). Four attempts on the fold and the conveyor's NMOS copy were dropped, because each slowed the step at fast or still read over 9 % for Ith- at slow on CI's 30 samples, so the design is unchanged and the 9 % aim is missed (doc/notes/threshold-mismatch.md).
+     - ``make mismatch``, doc/runs/mismatch.txt: mean +/- 3 sigma of Ith- 10.77 % at slow (mean 1.18 %, sigma 3.20 %) and -9.41 % at fast (mean -1.88 %, sigma 2.51 %), and of Ith+ 8.55 % at slow and 8.85 % at fast; missed, pending.
    * - F30
      - With PD low while VDD and the reference ramp from zero in 10 us, OUT came up high at fast with 0.8 uA at IN and stayed there.
      - serious
