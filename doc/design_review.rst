@@ -162,6 +162,11 @@ The plan was reviewed before design work by reading it against the specification
      - serious
      - Partly fixed (doc/notes/overload.md). MPdC and MPc2C went from 4/1 to 8/0.5, because the 4/1 cascode capped MPd's branch just under 6 uA and the rest of the input came out of X. A keep-alive PMOS (XMPK, 0.15/10, gate on VB) from dd into X holds MPd on under a positive overload. A keep-alive gated from Y moved the thresholds at fast and 0.5 uA by 1.1 % and was dropped. Recovery still misses 300 ns at three hot crossings, where the plain step is slowest and the fold node a2 carries the whole overload. The rows stay in signoff/pending.
      - Review rows overload_in_low and overload_in_high at every review corner, 0.161 V (fast) and 0.593 V (ss, 1.08 V, 85 C). Review rows overload_recovery_up and overload_recovery_down, missed: 314.1 ns at ss, 1.08 V, 85 C and 312.4 ns at fs, 1.08 V, 85 C, met at eight of eleven corners (``signoff sim signoff/lishyst_review.toml overload -j 2``, bank and core extracted).
+   * - F29
+     - The locked mismatch rows draw 30 fixed samples, and the Ith- margin at slow rested on which 30 they were. CI's set reads 9.96 % at slow, and the five following sets of 30 of the same 200 samples read 9.19 to 13.16 %.
+     - serious
+     - ``make mismatch`` runs the thresholds bench on 200 samples at slow and fast and records the mean, sigma and mean +/- 3 sigma of both thresholds, failing on a missing or garbled sample. A variance budget with mismatch on one device group at a time puts 46 % of the Ith- variance at slow in the negative fold (MNf2, MNo2). Four attempts on the fold and the conveyor's NMOS copy were dropped, because each slowed the step at fast or still read over 9 % for Ith- at slow on CI's 30 samples, so the design is unchanged and the 9 % aim is missed (doc/notes/threshold-mismatch.md).
+     - ``make mismatch``, doc/runs/mismatch.txt: mean +/- 3 sigma of Ith- 10.77 % at slow (mean 1.18 %, sigma 3.20 %) and -9.41 % at fast (mean -1.88 %, sigma 2.51 %), and of Ith+ 8.55 % at slow and 8.85 % at fast; missed, pending.
    * - F30
      - With PD low while VDD and the reference ramp from zero in 10 us, OUT came up high at fast with 0.8 uA at IN and stayed there.
      - serious
