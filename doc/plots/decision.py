@@ -73,6 +73,7 @@ def draw(arguments):
     for axis in (axes.xaxis, axes.yaxis):
         axis.set_major_formatter(ScalarFormatter())
         axis.set_minor_formatter(NullFormatter())
+    axes.set_yticks([100, 200, 300, 500, 1000, 1500])
     axes.set_xlabel("overdrive, (|Iin| - Iref) / Iref (%)")
     axes.set_ylabel("input step to OUT at VDD/2 (ns)")
     axes.set_title("Decision time from rest at zero input, Iref = 1 uA", fontsize=11)
