@@ -39,10 +39,11 @@ XMPR rs PG VDD VDD sg13_lv_pmos w=0.9u l=4u as=0.306p ad=0.306p ps=2.48u pd=2.48
 XMPRC rc PC rs VDD sg13_lv_pmos w=0.9u l=1u as=0.306p ad=0.306p ps=2.48u pd=2.48u
 * The cut-off sits on the drain side, so that stopping the replica at the release kicks PG and PC the least.
 XMPRX VBR RUNB rc VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* same sizes as the conveyor's MNCR and MNDR
+* same sizes as the conveyor's Mcn and MNd, twice its replica MNCR and MNDR
 XMNCR VBR VBR YR VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNDR YR YR VSS VSS sg13_lv_nmos w=3u l=10u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* gate area of the conveyor's MNc1C, whose source also sits near Y
+* gate area of the conveyor's MNc1C at its earlier 12 um, whose source also sits near Y
+* MNc1C has been 8 um since the bank's units grew, and the timer was not resized.
 XMNCL YR VBR YR VSS sg13_lv_nmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * common-gate copy into the MPd replica

@@ -32,29 +32,33 @@ Figures hold at Iref = 1 uA and untrimmed unless the conditions say otherwise. T
 
 | parameter | conditions | value | limit | corner | source | run |
 |---|---|---|---|---|---|---|
-| Ith+ error, 100 (Ith+ - Iref) / Iref | Iref 0.5, 1 and 4 uA | +2.05 % | within 3 % | tt, 4 uA | extracted | CI |
-| Ith- error, 100 (-Ith- - Iref) / Iref | Iref 0.5, 1 and 4 uA | +1.07 % | within 3 % | tt, 1 uA | extracted | CI |
-| Ith+ and Ith- error at every review corner | Iref 0.5 and 4 uA | +4.17 %, -4.98 % | within 5 % | ss, 1.08 V, 85 C, 4 uA; fast, 0.5 uA | extracted | CI |
-| Ith+ and Ith- | Iref 1 uA | 1.016 uA, -1.011 uA | | tt | extracted | plots |
-| Ith+ and Ith- | Iref 1 uA | 1.028 uA, -0.981 uA | | fast | extracted | plots |
-| threshold error, mean +/- 3 sigma of 30 mismatch samples | | 8.02 % (Ith+), 9.96 % (Ith-) | within 12 % | fast, slow | extracted | CI |
-| threshold lag of the ramp bench | | 0.31 % of Iref | 0.5 % | tt | extracted | CI |
-| step -2 to +2 uA, input edge to OUT at VDD/2 | | 245 ns typ, 261 ns max | 300 ns | tt, fast | extracted | CI |
-| step +2 to -2 uA | | 230 ns typ, 253 ns max | 300 ns | tt, fast | extracted | CI |
-| step at the 15 crossings of supply, temperature and process | | 292 ns max | 300 ns | sf, 1.08 V, 85 C | extracted | crossings |
+| Ith+ error, 100 (Ith+ - Iref) / Iref | Iref 0.5, 1 and 4 uA | +2.02 % | within 3 % | tt, 4 uA | extracted | CI |
+| Ith- error, 100 (-Ith- - Iref) / Iref | Iref 0.5, 1 and 4 uA | +1.46 % | within 3 % | tt, 0.5 uA | extracted | CI |
+| Ith+ and Ith- error at every review corner | Iref 0.5 and 4 uA | +4.22 %, -4.87 % | within 5 % | fast, 0.5 uA | extracted | CI |
+| Ith+ and Ith- | Iref 1 uA | 1.016 uA, -1.014 uA | | tt | extracted | plots |
+| Ith+ and Ith- | Iref 1 uA | 1.029 uA, -0.984 uA | | fast | extracted | plots |
+| threshold error, mean +/- 3 sigma of 30 mismatch samples | | 8.19 % (Ith+), 10.33 % (Ith-) | within 12 % | fast, slow | extracted | CI |
+| the same on 200 samples | | 9.06 % (Ith+), 10.98 % (Ith-) | within 12 % | fast, slow | extracted | mismatch |
+| threshold lag of the ramp bench | | 0.30 % of Iref | 0.5 % | tt | extracted | CI |
+| step -2 to +2 uA, input edge to OUT at VDD/2 | | 236 ns typ, 251 ns max | 300 ns | tt, fast | extracted | CI |
+| step +2 to -2 uA | | 223 ns typ, 249 ns max | 300 ns | tt, fast | extracted | CI |
+| step at the 15 crossings of supply, temperature and process | | 283 ns max | 300 ns | sf, 1.08 V, 85 C | extracted | crossings |
+| recovery from 6 uA to the opposite 2 uA, input edge to OUT at VDD/2 | -6 to +2 uA; +6 to -2 uA | 258 / 269 ns typ, 308 / 310 ns max, missed at five of 22 points | 300 ns | tt; ss, 1.08 V, 85 C and fs, 1.08 V, 85 C | extracted | CI |
+| IN voltage while 6 uA is pulled from or pushed into IN | | 0.161 to 0.593 V | -0.3 to 0.7 V | fast; ss, 1.08 V, 85 C | extracted | CI |
+| decision time from rest, input step to OUT at VDD/2 | +1.1 and -1.1 Iref | 702 / 811 ns typ, 852 ns max | | tt; fs, -1.1 Iref | extracted | CI |
 | active supply current, Iref included | zero input, OUT low | 9.45 uA | 12 uA | tt | extracted | CI |
-| VDD current, Iref included | -2 Iref, of which 2.0 uA is the input leaving through IN | 12.13 uA typ, 13.17 uA max | | tt, fast | extracted | CI |
-| the macro's own current at -2 Iref, the input's share taken out | | 10.14 uA typ, 11.17 uA max | 12 uA | tt, fast | extracted | CI |
-| VDD current, Iref included | zero input, the larger OUT state | 9.45 uA typ, 10.50 uA max | 12 uA | tt, fast | extracted | CI |
-| VDD current, Iref included | +2 Iref | 7.04 uA typ, 7.31 uA max | 12 uA | tt, fast | extracted | CI |
-| power-down supply current | reference off | 19.3 nA | 50 nA | fast | extracted | CI |
-| highest OUT after release | 0.8 uA input | 0.014 % of VDD | 10 % | fast | extracted | CI |
-| release to OUT rising | 1.2 uA input | 1.55 us typ, 1.69 us max | 2 us | tt, slow | extracted | plots, CI |
+| VDD current, Iref included | -2 Iref, of which 2.0 uA is the input leaving through IN | 12.14 uA typ, 13.18 uA max | | tt, fast | extracted | CI |
+| the macro's own current at -2 Iref, the input's share taken out | | 10.14 uA typ, 11.18 uA max | 12 uA | tt, fast | extracted | CI |
+| VDD current, Iref included | zero input, the larger OUT state | 9.45 uA typ, 10.57 uA max | 12 uA | tt, fast | extracted | CI |
+| VDD current, Iref included | +2 Iref | 7.05 uA typ, 7.63 uA max | 12 uA | tt, fast | extracted | CI |
+| power-down supply current | reference off | 19.4 nA | 50 nA | fast | extracted | CI |
+| highest OUT after release | 0.8 uA input | 0.010 % of VDD | 10 % | fast | extracted | CI |
+| release to OUT rising | 1.2 uA input | 1.52 us typ, 1.67 us max | 2 us | tt, slow | extracted | plots, CI |
 | OUT rising edges after release | 1.2 uA input | 1 | 1 | every corner | extracted | CI |
 | CMP trip to the nearer edge of its window | Iref 1 uA | 0.119 V | at least 0.1 V | fs, 1.08 V, -20 C | extracted | CI |
 | the same | Iref 0.5 and 4 uA | 0.023 V, missed (see "Iref range") | at least 0.1 V | fs, 1.08 V, -20 C, 4 uA | extracted | CI |
-| model step error against the transistors | larger of rise and fall | 3.0 % typ, 5.6 % max | 20 % | tt, fast | model against extracted | CI |
-| power-up with PD high through a 10 us ramp | highest OUT at 0.8 uA after the release; release to OUT rising at 1.2 uA | 0.014 % of VDD; 1.64 us max | 10 %; 2 us | fs, 1.32 V, 85 C; slow | extracted | CI |
+| model step error against the transistors | larger of rise and fall | 5.1 % typ, 7.8 % max | 20 % | tt, fast | model against extracted | CI |
+| power-up with PD high through a 10 us ramp | highest OUT at 0.8 uA after the release; release to OUT rising at 1.2 uA | 0.010 % of VDD; 1.62 us max | 10 %; 2 us | fs, 1.32 V, 85 C; slow | extracted | CI |
 
 | run | what was run |
 |---|---|
@@ -64,13 +68,15 @@ Figures hold at Iref = 1 uA and untrimmed unless the conditions say otherwise. T
 | wake-iref | `make wake-iref`, recorded in doc/runs/wake_iref.txt |
 | powerup-pd-low | `make powerup-pd-low`, recorded in doc/runs/powerup_pd_low.txt |
 | crossings | `make crossings`, recorded in doc/runs/crossings.txt |
+| mismatch | `make mismatch`, 200 samples at slow and fast, recorded in doc/runs/mismatch.txt |
+| decision | `make decision`, recorded in doc/runs/decision.txt |
 | records | `make records CORNER=tt`, `slow` and `fast`, recorded in doc/runs/records_tt.txt, records_slow.txt and records_fast.txt, on the design before the Iref-range changes |
 
-The locked threshold rows hold at tt only. At the other corners the systematic error grows at the ends of the Iref range: at fast it reaches -4.0 % (Ith-) at 0.5 uA and +4.5 % (Ith+) at 4 uA, and at slow +2.3 % (Ith-) at 4 uA (run plots). Within 1 to 3 uA it stays within 3.1 % at every corner.
+The locked threshold rows hold at tt only. At the other corners the systematic error grows at the ends of the Iref range: at fast it reaches -4.9 % (Ith-) and +4.2 % (Ith+) at 0.5 uA, and at slow +2.7 % (Ith+) at 3 uA (run plots). Within 1 to 4 uA it stays within 2.9 % at every corner.
 
 ## Iref range
 
-The thresholds follow Iref from 0.5 to 4 uA at every corner, within 5 % of Iref at both ends (review rows threshold_range_pos and threshold_range_neg, worst +4.17 % (Ith+, ss, 1.08 V, 85 C, 4 uA) and -4.98 % (Ith-, fast, 0.5 uA), run CI). The CMP trip, however, keeps 0.1 V from both edges of its window over the whole range only at tt, fs and fs, 1.32 V, 85 C. At 1.08 V the window's lower edge rises with Iref while the trip does not, and at fast the upper edge falls. Where the margin is under 0.1 V a mismatch draw or a supply step can leave a copy outside its flat range at the decision, so use Iref up to the figure below at each corner (run trip-window, bank and core extracted). Every corner keeps 0.1 V at Iref = 1 uA.
+The thresholds follow Iref from 0.5 to 4 uA at every corner, within 5 % of Iref at both ends (review rows threshold_range_pos and threshold_range_neg, worst +4.22 % (Ith+) and -4.87 % (Ith-), both at fast and 0.5 uA, run CI). The CMP trip, however, keeps 0.1 V from both edges of its window over the whole range only at tt, fs and fs, 1.32 V, 85 C. At 1.08 V the window's lower edge rises with Iref while the trip does not, and at fast the upper edge falls. Where the margin is under 0.1 V a mismatch draw or a supply step can leave a copy outside its flat range at the decision, so use Iref up to the figure below at each corner (run trip-window, bank and core extracted). Every corner keeps 0.1 V at Iref = 1 uA.
 
 | corner | largest Iref with 0.1 V of trip margin | margin at 4 uA |
 |---|---|---|
@@ -78,15 +84,15 @@ The thresholds follow Iref from 0.5 to 4 uA at every corner, within 5 % of Iref 
 | slow (ss, 1.08 V, -20 C) | 1.5 uA | 0.031 V |
 | fast (ff, 1.32 V, 85 C) | 2 uA | 0.058 V |
 | sf, 1.2 V, 27 C | 3.5 uA | 0.093 V |
-| fs, 1.2 V, 27 C | 4 uA | 0.105 V |
+| fs, 1.2 V, 27 C | 4 uA | 0.103 V |
 | fs, 1.08 V, -20 C | 1 uA | 0.023 V |
 | fs, 1.08 V, 85 C | 2.5 uA, and 0.096 V at 0.5 uA | 0.045 V |
 | fs, 1.32 V, 85 C | 4 uA | 0.164 V |
-| ss, 1.08 V, 85 C | 2.5 uA | 0.059 V |
+| ss, 1.08 V, 85 C | 2.5 uA | 0.057 V |
 | sf, 1.32 V, 85 C | 1.5 uA | 0.042 V |
 | ff, 1.32 V, 85 C, passives wcs | 2 uA | 0.058 V |
 
-The Iref grid is 0.5 uA, and the figure is the largest point up to which every point holds 0.1 V. Over the whole temperature and supply range with all process corners, Iref up to 1 uA keeps the margin, except 0.5 uA at fs, 1.08 V, 85 C. doc/notes/iref-range.md gives the cause and the three attempts.
+At Iref = 0.5 uA the spread under mismatch also grows: at fast the first 30 mismatch samples reach +12.0 % (Ith+) and -13.1 % (Ith-) at the mean +/- 3 sigma, against 8.2 % and -7.7 % at 1 uA (`signoff sim signoff/lishyst.toml thresholds --corner fast --at iref=5e-7 --samples 30`, bank and core extracted). The Iref grid is 0.5 uA, and the figure is the largest point up to which every point holds 0.1 V. Over the whole temperature and supply range with all process corners, Iref up to 1 uA keeps the margin, except 0.5 uA at fs, 1.08 V, 85 C. doc/notes/iref-range.md gives the cause and the three attempts.
 
 ## Typical curves
 
@@ -98,7 +104,7 @@ Both thresholds track Iref from 0.5 to 4 uA.
 
 ![threshold error against Iref](plots/thresholds.png)
 
-Over 30 fixed-seed mismatch samples at tt, the threshold error reaches 7.7 % (Ith+) and 9.0 % (Ith-) at the mean plus 3 sigma (run plots).
+Over 30 fixed-seed mismatch samples at tt, the threshold error reaches 7.7 % (Ith+) and 9.5 % (Ith-) at the mean plus 3 sigma (run plots).
 
 ![mismatch spread](plots/mismatch.png)
 
@@ -109,6 +115,10 @@ After PD is released, OUT is held low for the wake-up hold, then follows the inp
 The step from -2 to +2 uA and back, on the transistors and on the model at tt, is shown below.
 
 ![step response](plots/step.png)
+
+From rest at zero input, with OUT in the other state, the decision time falls with the overdrive beyond the threshold, because CMP charges with the net current of the input and the copy. At 10 % overdrive it takes 702 ns rising and 811 ns falling at tt, and at most 852 ns over the review corners (review row decision_time, run CI). At 5 % it takes up to 1.48 us and at 100 % 161 to 204 ns (run decision).
+
+![decision time against overdrive](plots/decision.png)
 
 ## Real-number model
 
@@ -127,13 +137,13 @@ The model reads its parameters from a file (module parameter PARAMETERS), with o
 | parameter | meaning | tt value (run CI) |
 |---|---|---|
 | icn, icp | copy currents through the switches, CMP at the trip | 1.0044 uA, 1.0048 uA |
-| offset, gain_pos, gain_neg | conveyor output = offset + gain x input | 2.7 nA, 0.984, 0.997 |
-| tau_rise, tau_fall | conveyor delay, first moment of its output step | 97 ns, 99 ns |
-| poles_rise, poles_fall | equal poles that give the spread of that step | 2, 4 |
-| cp_rise, cp_fall | CMP charge over swing from the resting level near the threshold to the trip | 98 fF, 141 fF |
-| v_low, v_low_knee, v_high, v_high_knee | CMP resting levels at -2 Iref, 0.9 Iref, +2 Iref and -0.9 Iref | 0.056, 0.279, 1.191, 1.052 V |
+| offset, gain_pos, gain_neg | conveyor output = offset + gain x input | 2.9 nA, 0.984, 0.994 |
+| tau_rise, tau_fall | conveyor delay, first moment of its output step | 94 ns, 95 ns |
+| poles_rise, poles_fall | equal poles that give the spread of that step | 1, 4 |
+| cp_rise, cp_fall | CMP charge over swing from the resting level near the threshold to the trip | 91 fF, 134 fF |
+| v_low, v_low_knee, v_high, v_high_knee | CMP resting levels at -2 Iref, 0.9 Iref, +2 Iref and -0.9 Iref | 0.056, 0.279, 1.191, 1.053 V |
 | v_trip | CMP trip | 0.676 V |
-| out_rise, out_fall | CMP at the trip to OUT at VDD/2 | 19 ns, 16 ns |
+| out_rise, out_fall | CMP at the trip to OUT at VDD/2 | 18 ns, 15 ns |
 | hold | release to the end of the wake-up hold | 1.03 us |
 | i_active, i_powerdown | supply current | 9.4 uA, 0.6 nA |
 
@@ -141,7 +151,7 @@ The thresholds follow from the copies and the conveyor: Ith+ = (icn - offset) / 
 
 ### Long records
 
-The model runs records that are too long for the transistors (run records). These records were made on the design before the changes for the Iref range, whose model parameters differ from the table above (at tt v_low was 0.107 V and the hold 0.98 us), and were not run again. Each record sends 100,000 random bits (seed 1) at 2 us a bit, +A for a 1 and -A for a 0 with 10 ns edges, and samples OUT in the middle of each bit, as a flop on OUT would. Gaussian white noise is added at the input. Its density is the larger of the two loop states' input-referred noise at 1 MHz from a `.noise` run of the conveyor and the copies at the same corner (benches/noise.sp), so it is an estimate from `.noise` and not a transient noise simulation. The model's conveyor poles filter it as the conveyor would. For the false wake-up rate, the model is powered down and released 5000 times with a constant 0.8 uA input and noise, and the rising edges of OUT are counted over a 20 us listen window after each release. A count of zero is given as its 95 % upper bound, 3.0 divided by the bits or the listening time.
+The model runs records that are too long for the transistors (run records). These records were made on the design before the changes for the Iref range, the switch sizes and the overload fix, whose model parameters differ from the table above (at tt v_low was 0.107 V and the hold 0.98 us), and were not run again. Each record sends 100,000 random bits (seed 1) at 2 us a bit, +A for a 1 and -A for a 0 with 10 ns edges, and samples OUT in the middle of each bit, as a flop on OUT would. Gaussian white noise is added at the input. Its density is the larger of the two loop states' input-referred noise at 1 MHz from a `.noise` run of the conveyor and the copies at the same corner (benches/noise.sp), so it is an estimate from `.noise` and not a transient noise simulation. The model's conveyor poles filter it as the conveyor would. For the false wake-up rate, the model is powered down and released 5000 times with a constant 0.8 uA input and noise, and the rising edges of OUT are counted over a 20 us listen window after each release. A count of zero is given as its 95 % upper bound, 3.0 divided by the bits or the listening time.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -182,22 +192,23 @@ The bank holds the reference diode, the two threshold copies and their cascodes 
 
 | Iref | hold, tt / slow / fast | release to OUT rising at 1.2 Iref, tt / slow / fast | highest OUT at 0.8 Iref |
 |---|---|---|---|
-| 0.5 uA | 1.73 / 2.11 / 1.21 us | 2.37 / 2.74 / 1.85 us | 0.014 % of VDD |
-| 1 uA | 1.09 / 1.30 / 0.87 us | 1.55 / 1.69 / 1.30 us | 0.014 % of VDD |
-| 4 uA | 0.47 / 0.53 / 0.43 us | 0.63 / 0.66 / 0.58 us | 0.014 % of VDD |
+| 0.5 uA | 1.72 / 2.14 / 1.21 us | 2.33 / 2.74 / 1.82 us | 0.010 % of VDD |
+| 1 uA | 1.09 / 1.30 / 0.86 us | 1.52 / 1.67 / 1.29 us | 0.010 % of VDD |
+| 4 uA | 0.47 / 0.53 / 0.43 us | 0.63 / 0.67 / 0.61 us | 0.010 % of VDD |
 
 At Iref = 0.5 uA the 2 us that holds at 1 uA is passed at tt and slow, so allow 3 us there.
 
-**Power-up.** Hold PD high while VDD and the reference ramp up, and release it once both have settled. With VDD and Iref ramped from zero in 10 us and PD released 5 us later, OUT stays low at 0.8 Iref and rises once at 1.2 Iref at every review corner (review rows powerup_hold_ramp, powerup_hold_release, powerup_rise_time and powerup_rise_once: OUT at most 0.014 % of VDD at 0.8 Iref, and one rise within 1.64 us at 1.2 Iref, run CI). With PD low through the ramp this does not hold: OUT comes up high at 0.8 Iref at tt and fast and stays there (run powerup-pd-low), because the reference ramps with the supply and a fixed input lies above the momentary Iref, so the slicer rightly decides high and its hysteresis keeps it there. The macro has no power-on reset of its own; PD is its reset (doc/notes/power-up.md).
+**Power-up.** Hold PD high while VDD and the reference ramp up, and release it once both have settled. With VDD and Iref ramped from zero in 10 us and PD released 5 us later, OUT stays low at 0.8 Iref and rises once at 1.2 Iref at every review corner (review rows powerup_hold_ramp, powerup_hold_release, powerup_rise_time and powerup_rise_once: OUT at most 0.010 % of VDD at 0.8 Iref, and one rise within 1.62 us at 1.2 Iref, run CI). With PD low through the ramp this does not hold: OUT comes up high at 0.8 Iref at tt and fast and stays there (run powerup-pd-low), because the reference ramps with the supply and a fixed input lies above the momentary Iref, so the slicer rightly decides high and its hysteresis keeps it there. The macro has no power-on reset of its own; PD is its reset (doc/notes/power-up.md).
 
-**Sampling OUT.** OUT is asynchronous, and its delay grows as the input's overdrive beyond the threshold shrinks, because CMP charges with the net current (t = Cp dV / di). For a step to +/-2 Iref OUT settles within 300 ns. Near the thresholds it takes longer, so leave enough time between the input edge and the sampling clock for the smallest overdrive you need (see the long records). The verified load is the D input of one sg13g2_dfrbp_1.
+**Sampling OUT.** OUT is asynchronous, and its delay grows as the input's overdrive beyond the threshold shrinks, because CMP charges with the net current (t = Cp dV / di). For a step to +/-2 Iref OUT settles within 300 ns. Near the thresholds it takes longer, about 0.8 us at 10 % overdrive and 1.5 us at 5 %, so leave enough time between the input edge and the sampling clock for the smallest overdrive you need (see the decision time plot and the long records). The verified load is the D input of one sg13g2_dfrbp_1.
 
 ## Known limits
 
-- The locked stretch rows are missed: the step takes up to 261 ns against 150 ns, and the mismatch error reaches 8.0 % and 10.0 % against 6 % (run CI).
-- The project's own step aim of 250 ns is missed at fast and at several crossings, up to 292 ns (run crossings).
-- Iref is derated at several corners, down to 1 uA at fs, 1.08 V, -20 C (see "Iref range").
+- The locked stretch rows are missed: the step takes up to 251 ns against 150 ns, and the mismatch error reaches 8.2 % and 10.3 % against 6 % (run CI), and 9.1 % and 11.0 % on 200 samples (run mismatch).
+- The project's own step aim of 250 ns is missed at fast and at several crossings, up to 283 ns (run crossings).
+- Recovery from a 6 uA overload to the opposite 2 uA takes up to 310 ns at the hot 1.08 V and 1.32 V crossings, against 300 ns (run CI). IN stays within 0.16 to 0.59 V.
+- Iref is derated at several corners, down to 1 uA at fs, 1.08 V, -20 C, and at 0.5 uA the threshold spread under mismatch reaches 13 % at fast (see "Iref range").
 - At Iref = 0.5 uA the wake-up takes up to 2.74 us (slow).
 - A power-up with PD low can leave OUT high at 0.8 Iref; hold PD high through the supply ramp.
-- The long records were made on the design before the Iref-range changes and were not run again.
+- The long records were made on the design before the Iref-range changes, the switch sizes and the overload fix, and were not run again.
 - The conveyor and the output block are simulated from their schematics with estimated wire loads.

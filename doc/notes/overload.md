@@ -103,3 +103,9 @@ The wider cascodes give MPd more drain voltage and move the thresholds slightly,
 ## What remains
 
 In the step up at ss, 1.08 V, 85 C (copies of the overload deck at 2 and 6 uA on attempt 2's netlist), X catches up with the plain step within about 70 ns. The fold node a2, however, starts at 0.68 V instead of 0.46 V, because MPc2 carries the whole overload into MNf2's diode, and it is still 23 mV high 190 ns after the edge. A smaller fold swing, or a faster plain step at these crossings, is needed to close the rows. The negative path alone cannot bound it without the loss shown by the dd bypass. The overload rows stay in signoff/pending.
+
+## On the design as built
+
+The merged design also carries the smaller NMOS switch and PMOS steering device of the step-response note. With the bank and core extracted, CI reads the recovery from -6 uA at 307.9 ns (ss, 1.08 V, 85 C) and 300.9 ns (sf, 1.32 V, 85 C), and from +6 uA at 310.0 ns (fs, 1.08 V, 85 C), 309.5 ns (ss, 1.08 V, 85 C) and 303.0 ns (fs, 1.32 V, 85 C). Every other corner recovers within 300 ns, and IN stays between 0.161 and 0.593 V.
+
+With attempt 1 alone, two things went wrong under mismatch at fast: sample 17 of the thresholds bench stopped on its operating point, and at Iref = 0.5 uA 7 of 30 samples showed OUT crossing VDD/2 eight times on a ramp. On the design as built all 30 samples at 0.5 uA and fast cross exactly twice (`signoff sim signoff/lishyst.toml thresholds --corner fast --at iref=5e-7 --samples 30 -j 8`, counted from each sample's waveform). Their spread there reaches +12.0 % (Ith+) and -13.1 % (Ith-) at the mean +/- 3 sigma, against 8.2 % and -7.7 % at 1 uA; no row holds the spread at 0.5 uA, and the datasheet gives it.

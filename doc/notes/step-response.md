@@ -119,3 +119,7 @@ The kept change (XMNS at 1/0.5 and XMPT at 4/0.5) was run with the bank and core
 The review corners at 85 C (fs at 1.08 and 1.32 V, sf at 1.32 V and ss at 1.08 V) were run from copies of the thresholds bench's run deck with the kept cells, measured with `python3 -m measure thresholds`. Every Ith error there stays within 4 %. The review corners sf, fs, fs at 1.08 V and -20 C, and ff with the passives at wcs were not run at 0.5 and 4 uA. The trip margins at 0.5 and 4 uA moved by 2 mV at most against the trip-window record. Every crossing is faster on both edges. Split as in the budget above, the saving lies in the CMP interval, which takes 173.5, 156.8 and 180.5 ns on the rise and 157.1, 150.4 and 168.4 ns on the fall at tt, slow and fast, while X's lag is unchanged. The 250 ns aim is still missed at fast on the rise and at seven rising and five falling crossings.
 
 None of the attempts reaches 150 ns. A step near 150 ns needs CMP to rest about 0.25 V from the trip at every corner, so that the charge near the rails is not moved, together with a faster X. The trip falls by 0.4 V from fast to slow while the transistor thresholds rise, so a clamp referenced to a rail or to a bias rail cannot do it, and a replica of the trip remains the way to the resting level.
+
+## On the design as built
+
+The overload fix widened MPd's cascodes (doc/notes/overload.md), which also shortens the step. With both changes and the bank and core extracted, the step reads 236.3/223.2 ns at tt, 218.5/204.6 ns at slow and 250.9/249.5 ns at fast (rise/fall, CI), and 282.6 ns at worst over the 15 crossings (rise at sf, 1.08 V, 85 C, `make crossings`). The 250 ns aim is still missed at fast by 0.9 ns.
