@@ -3,6 +3,7 @@
 CONFIG := signoff/lishyst.toml
 BANK := signoff/lishyst_bank.toml
 CORE := signoff/lishyst_core.toml
+OUTPUT := signoff/lishyst_output.toml
 REVIEW := signoff/lishyst_review.toml
 CROSSINGS := benches/crossings.toml
 RECORDS := benches/records.toml
@@ -34,7 +35,7 @@ function: layout python
 
 # drawn cells, from their Magic scripts, into build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := lishyst_bank lishyst_core
+DRAWN := lishyst_bank lishyst_core lishyst_output
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
@@ -83,6 +84,7 @@ signoff: layout python
 	signoff run $(CONFIG) -j $(JOBS)
 	signoff run $(BANK) -j $(JOBS)
 	signoff run $(CORE) -j $(JOBS)
+	signoff run $(OUTPUT) -j $(JOBS)
 	signoff run $(REVIEW) -j $(JOBS)
 
 pending:

@@ -124,17 +124,4 @@ XMNEB RUNB RUN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u 
 XMPH HOLD RUNB VDD VDD sg13_lv_pmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMNH HOLD RUNB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* wire loads
-C1 SW VSS 5f
-C2 SWB VSS 5f
-C3 OUT VSS 10f
-C4 REL VSS 5f
-C5 HOLD VSS 5f
-C6 VBR VSS 10f
-C7 ddr VSS 10f
-C8 A2R VSS 10f
-C9 VT VSS 5f
-C10 RUN VSS 5f
-C11 RUNB VSS 5f
-
 .ends
