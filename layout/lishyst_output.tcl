@@ -286,7 +286,7 @@ set x [sd XMPH L $C4]
 track $C4 14.0 $x
 column 14.0 0 [list $C4]
 
-# REL NOR, latch and RUN NOR
+# Route the REL NOR, the latch and the RUN NOR
 set x [sd XMNR1 R $C2]
 merge $C2 [sd XMNR2 L $C2] [sd XMPR2 R $C2]
 track $C2 $x 35.6
@@ -306,7 +306,7 @@ set x [sd XMndi R $C2]
 sd XMpdi R $C2
 track $C2 $x 47.3
 
-# Logic gates: PD from the left edge, REL and RUNB
+# Join the logic gates, PD from the left edge
 foreach name {XMNR2 XMNE2 XMndi} {set x [gate $name $G1]}
 track $G1 0.2 $x
 pin PD metal3 0.3 $G1
@@ -327,7 +327,8 @@ riser 15.5 [list $G2 [landing XMPH]]
 # Place the timer NMOS
 set rowN $timerN
 set rowP $timerP
-# XMNCL is drawn as two 6/1 halves in parallel, which keeps the row at the height of an 8 um device.
+# XMNCL is drawn as two 6/1 halves in parallel, which LVS merges, because a single 12 um device would hang
+# 6 um below the rest of the row.
 place XMNCR  nmos 4 1    top    2.16
 place XMNCL  nmos 6 1    top    5.48
 place XMNCLB nmos 6 1    top    8.80
