@@ -36,7 +36,7 @@ The timer band has rails of its own (VSS at y = 20.3 and VDD at y = 24.3, 0.3 wi
 
 ## Results
 
-DRC has zero errors and LVS matches, from `signoff run signoff/lishyst_output.toml -j 2 --out build/signoff/out_run2`, which ends SIGNOFF PASS.
+DRC has zero errors and LVS matches, from `signoff run signoff/lishyst_output.toml -j 2 --out build/signoff/output_final`, which ends SIGNOFF PASS.
 
 | figure | value |
 |---|---|
@@ -56,7 +56,7 @@ The bound is 40 ns, the output stage's share of the step budget. inv1 trips near
 | output.delay_ns (rise, fall) | tt | slow | fast |
 |---|---|---|---|
 | schematic without wire loads (`signoff sim signoff/lishyst_output.toml output --corner tt,slow,fast --schematic -j 2`) | 6.71, -0.87 | 7.21, 0.71 | 7.37, -2.17 |
-| extracted (out_run2 above) | 8.50, -0.40 | 9.54, 1.35 | 8.90, -1.77 |
+| extracted (output_final above) | 8.50, -0.40 | 9.54, 1.35 | 8.90, -1.77 |
 
 ## Slicer benches with the extracted output block
 
