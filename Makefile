@@ -34,7 +34,7 @@ function: layout python
 
 # drawn cells, from their Magic scripts, into build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := lishyst_bank lishyst_core
+DRAWN := lishyst_bank lishyst_core lishyst_conveyor
 
 layout: $(DRAWN:%=build/layout/%.gds)
 

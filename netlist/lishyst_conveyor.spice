@@ -72,12 +72,4 @@ XMNo2C CMP NC o2s VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.6
 * Gated from VB, because from Y it carried enough at fast and 0.5 uA to move both thresholds by 1.1 % of Iref.
 XMPK IN VB dd dd sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* wire loads
-C1 IN VSS 20f
-C2 dd VSS 10f
-C3 a1x VSS 10f
-C4 a2 VSS 10f
-C5 CMP VSS 15f
-C6 VB VSS 10f
-
 .ends
