@@ -180,11 +180,38 @@ proc tracks {group x nets} {
 }
 
 # Cell outline
-set width 47.0
+set width 50.0
 set base 1.4
 
-# Bundle N1: MNd and MNc1 array, replica and X branch on the left, power-down diode on the right
-tracks N1 14.2 {Y a1 dd VB VSS IN PD nx}
+# Bundles and the order of their tracks
+tracks N1 14.3 {a1 dd VB VSS IN nx}
+tracks N2 20.5 {a1 a1c VB a1x PDB Y nx PD VSS}
+tracks N3 40.2 {Y f2s a2 NC o2s CMP VSS s2f s2 PDB PD}
+tracks P1 8.4 {t0 t2 dds a2s dd VDD PD PC a2}
+tracks P2 32.2 {VDD f1s o1s a1x q1 tq PG VB PC CMP PD PDB}
+
+# Pack the channel lines, each net that joins two bundles or leaves as a pin
+foreach key [array names track] {
+    lassign [split $key ,] group net
+    if {$net ni {VSS VDD}} {lappend span($net) $track($key)}
+}
+foreach net {PD NG NC PG PC} {lappend span($net) 0.15}
+lappend span(NG) 2.0
+set order {}
+foreach net [array names span] {
+    if {[llength $span($net)] < 2} continue
+    lappend order [list $net [tcl::mathfunc::min {*}$span($net)] [tcl::mathfunc::max {*}$span($net)]]
+}
+set slots {}
+foreach item [lsort -real -index 1 [lsort -index 0 $order]] {
+    lassign $item net left right
+    set slot 0
+    while {$slot < [llength $slots] && [lindex $slots $slot] + 0.9 > $left} {incr slot}
+    if {$slot == [llength $slots]} {lappend slots $right} else {lset slots $slot $right}
+    set line($net) $slot
+}
+
+# Bundle N1: MNd and MNc1 array, X branch and keep-alive on the left, power-down diode on the right
 column left1 7.8 1 N1 $base
 device XMNDA nmos 1.5 10 VSS VSS VSS
 device XMNdA nmos 1.5 10 IN IN VSS
@@ -192,9 +219,7 @@ device XMNc1A nmos 1.5 10 a1 IN VSS
 device XMNc1B nmos 1.5 10 a1 IN VSS
 device XMNdB nmos 1.5 10 IN IN VSS
 device XMNDB nmos 1.5 10 VSS VSS VSS
-device XMNDR nmos 1.5 10 Y Y VSS 0.4
 lassign [device XMPK pmos 0.15 10 dd VB IN 1.2 1.6] y side
-device XMNCR nmos 2 1 VB VB Y
 device XMcn nmos 4 1 dd VB IN
 
 # Tie XMPK's own well to dd, below its far strip
@@ -203,53 +228,53 @@ wire m1 dd [at [expr {-$side - 0.45}]] [expr {$y - 1.2}] [at [expr {-$side - 0.1
 rect nsc [expr {$tap - 0.2}] [expr {$y - 1.2}] [expr {$tap + 0.2}] [expr {$y - 0.8}]
 rect nwell [expr {$tap - 0.6}] [expr {$y - 1.6}] [at [expr {-$side + 0.6}]] [expr {$y + 0.2}]
 
-column right1 20.0 -1 N1 $base
+column right1 18.9 -1 N1 $base
 device XMNNPA nmos 5 1 IN nx nx
 device XMNNPB nmos 5 1 IN nx nx
 device XMNNPC nmos 5 1 IN nx nx
 device XMNNPD nmos 5 1 IN nx nx
+
+# Bundle N2: positive copy cascode and the replica diode
+column right2 26.9 -1 N2 $base
+device XMNc1CA nmos 4 1 a1 VB a1c
+device XMNc1CB nmos 4 1 a1 VB a1c
+device XMNc1X nmos 2 0.13 a1x PDB a1c
+device XMNCR nmos 2 1 VB VB Y
 device XMNNX nmos 2 0.13 VSS PD nx
 
-# Bundle N2: MNf2 and MNo2 array with the negative fold cascodes, positive copy cascode on the right
-tracks N2 33.6 {f2s o2s NC a2 CMP VSS s2f s2 a1 a1c VB a1x PDB PD}
-column left2 27.4 1 N2 $base
+# Bundle N3: MNf2 and MNo2 array with the negative fold, cut-offs on the right
+column left3 34.0 1 N3 $base
 device XMNDC nmos 1.5 10 VSS VSS VSS
 device XMNf2A nmos 1.5 10 s2f a2 f2s
 device XMNo2A nmos 1.5 10 s2 a2 o2s
 device XMNo2B nmos 1.5 10 s2 a2 o2s
 device XMNf2B nmos 1.5 10 s2f a2 f2s
 device XMNDD nmos 1.5 10 VSS VSS VSS
+device XMNDR nmos 1.5 10 Y Y VSS
 device XMNf2C nmos 4 0.5 a2 NC f2s
-device XMNo2C nmos 4 0.5 CMP NC o2s
 
-column right2 43.8 -1 N2 $base
-device XMNc1CA nmos 4 1 a1 VB a1c
-device XMNc1CB nmos 4 1 a1 VB a1c
-device XMNc1X nmos 2 0.13 a1x PDB a1c
+column right3 47.8 -1 N3 [expr {$base + 0.5}]
+device XMNo2C nmos 4 0.5 CMP NC o2s
 device XMNf2X nmos 2 0.13 s2f PDB VSS
 device XMNo2X nmos 2 0.13 s2 PDB VSS
 device XMndi nmos 0.15 0.13 PDB PD VSS 1.2 0.8
 
 # Substrate ring, the VSS rail along its bottom side
 set top 0
-foreach name {left1 right1 left2 right2} {set top [expr {max($top, $cursor($name))}]}
+foreach name {left1 right1 right2 left3 right3} {set top [expr {max($top, $cursor($name))}]}
 set top [expr {$top + 0.4}]
 ring psc 0.2 0.2 [expr {$width - 0.2}] $top
 rect m1 0 0 $width 0.8
 
-# Channel lines, bottom to top
-set lines {PD PDB a1 VB dd a1x a2 NC PC PG NG CMP}
-set line_y [expr {$top + 0.8}]
-foreach net $lines {
-    set line($net) $line_y
-    set line_y [expr {$line_y + $pitch}]
+# Channel line heights
+foreach net [array names line] {
+    set line($net) [expr {$top + 0.8 + $line($net) * $pitch}]
 }
-set well [expr {$line_y + 0.6}]
+set well [expr {$top + 0.8 + ([llength $slots] - 1) * $pitch + 0.8}]
 set base [expr {$well + 1.6}]
 
 # Bundle P1: MPd and MPc2 array, their cascodes and cut-offs on the right
-tracks P1 8.4 {t0 t2 dds a2s dd VDD PD PC a2}
-column left3 4.4 1 P1 $base
+column left4 4.4 1 P1 $base
 device XMPDE pmos 4 4 VDD VDD VDD
 device XMPdA pmos 4 4 dds dd t0
 device XMPc2A pmos 4 4 a2s dd t2
@@ -257,7 +282,7 @@ device XMPc2B pmos 4 4 a2s dd t2
 device XMPdB pmos 4 4 dds dd t0
 device XMPDF pmos 4 4 VDD VDD VDD
 
-column right3 15.0 -1 P1 $base
+column right4 15.0 -1 P1 $base
 device XMPdX pmos 2 0.3 VDD PD t0
 device XMPdCA pmos 4 0.5 dd PC dds
 device XMPdCB pmos 4 0.5 dd PC dds
@@ -266,8 +291,7 @@ device XMPc2CB pmos 4 0.5 a2 PC a2s
 device XMPc2X pmos 2 0.3 VDD PD t2 0.4 0.6
 
 # Bundle P2: MPf1 and MPo1 array and the bias replica, the fold cascodes on the right
-tracks P2 24.2 {VDD f1s o1s a1x q1 tq PG VB PC CMP PD PDB}
-column left4 19.6 1 P2 $base
+column left5 27.6 1 P2 $base
 device XMPDG pmos 2 4 VDD VDD VDD
 device XMPf1A pmos 2 4 f1s a1x VDD
 device XMPo1A pmos 2 4 o1s a1x VDD
@@ -277,7 +301,7 @@ device XMPDH pmos 2 4 VDD VDD VDD
 device XMPQ pmos 1.6 4 q1 PG tq
 device XMPQC pmos 1.6 1 VB PC q1
 
-column right4 33.0 -1 P2 $base
+column right5 41.0 -1 P2 $base
 device XMPf1C pmos 4 0.5 a1x PC f1s
 device XMPo1C pmos 4 0.5 CMP PC o1s
 device XMPQX pmos 1 0.13 tq PD VDD 1.2 0.4
@@ -285,11 +309,16 @@ device XMpdi pmos 0.3 0.3 PDB PD VDD 1.2 0.9
 
 # NWell with its tap ring, the VDD rail along its top side
 set ceiling 0
-foreach name {left3 right3 left4 right4} {set ceiling [expr {max($ceiling, $cursor($name))}]}
+foreach name {left4 right4 left5 right5} {set ceiling [expr {max($ceiling, $cursor($name))}]}
 set ceiling [expr {$ceiling + 1.4}]
 rect nwell 0 $well $width $ceiling
 ring nsc 0.6 [expr {$well + 0.6}] [expr {$width - 0.6}] [expr {$ceiling - 0.6}]
 rect m1 0 [expr {$ceiling - 1.2}] $width [expr {$ceiling - 0.4}]
+
+# Every track must carry a stub
+foreach key [array names track] {
+    if {![info exists low($key)]} {lappend clash "track $key unused"}
+}
 
 # Metal2 tracks, the supplies from ring to ring, the rest to their channel line
 foreach key [lsort [array names low]] {
@@ -317,15 +346,10 @@ foreach key [lsort [array names low]] {
 }
 
 # Channel lines, the bias and power-down pins out to the left edge
-foreach net $lines {
+foreach net [lsort [array names line]] {
     set xs [expr {[info exists reach($net)] ? $reach($net) : {}}]
     if {$net in {PD NG NC PG PC}} {lappend xs 0.15}
     if {$net eq "NG"} {lappend xs 2.0}
-    if {[llength $xs] < 2} {
-        puts "error: channel line $net joins [llength $xs] tracks"
-        lappend clash "line $net"
-        continue
-    }
     set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
     set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
     wire m3 $net $x1 [expr {$line($net) - 0.15}] $x2 [expr {$line($net) + 0.15}]
@@ -337,10 +361,10 @@ via v2 IN $x $low(N1,IN)
 via v3 IN $x $low(N1,IN)
 wire m4 IN [expr {$x - 0.2}] 0 [expr {$x + 0.2}] $low(N1,IN)
 
-# CMP leaves on metal4 at the top edge, from its channel line
+# CMP leaves on metal4 at the top edge, from its PMOS stub
 set x $track(P2,CMP)
-via v3 CMP $x $line(CMP)
-wire m4 CMP [expr {$x - 0.2}] $line(CMP) [expr {$x + 0.2}] $ceiling
+via v3 CMP $x $high(P2,CMP)
+wire m4 CMP [expr {$x - 0.2}] $high(P2,CMP) [expr {$x + 0.2}] $ceiling
 
 # Label the ports, each where its wire meets the cell edge
 proc pin {net layer x y} {
