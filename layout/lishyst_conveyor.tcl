@@ -4,10 +4,9 @@
 file delete -force lishyst_conveyor.gds lishyst_conveyor.mag
 load lishyst_conveyor
 
-# Devices stand in columns, one device a row, as in the bank. Each bundle is a set of vertical
-# metal2 net tracks with a column on either side, and the right-hand column is wired mirrored.
-# NMOS bundles hang below a channel of horizontal metal3 lines that joins the bundles, PMOS
-# bundles stand above it in one NWell.
+# Devices stand in columns, one device a row, as in the bank. A bundle of vertical metal2 net
+# tracks serves a column on either side, the right-hand one wired mirrored. NMOS bundles sit
+# below a channel of metal3 lines that joins the bundles, PMOS bundles above it in one NWell.
 set pitch 0.6
 set clash {}
 set shapes {}
@@ -98,15 +97,23 @@ proc stub {layer net x y half} {
 proc device {name type w l far gate near {gap 0.4} {before 0}} {
     global cursor column_name centre dir
     set bottom [expr {$cursor($column_name) + $before}]
+
+    # Devices from 0.34 um wide take their gate contact on top only, which saves 0.37 um of
+    # height and the gate's wiring to the substrate. The narrow ones keep both for their metal3 exits.
+    set lower [expr {$w < 0.34 ? 1 : 0}]
     box 0um 0um 0um 0um
-    magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf 1 m 1 viasrc 0 viadrn 0 viagate 0
+    magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf 1 m 1 botc $lower viasrc 0 viadrn 0 viagate 0
     select cell $name
     lassign [box values] x1 y1 x2 y2
     set height [expr {$y2 - $y1}]
     set width [expr {$x2 - $x1}]
     move to [fmt [expr {$centre - $width / 2.0}]] [fmt $bottom]
     select clear
-    set y [expr {$bottom + $height / 2.0}]
+    if {$lower} {
+        set y [expr {$bottom + $height / 2.0}]
+    } else {
+        set y [expr {$bottom + $height - 0.37 - $w / 2.0}]
+    }
     set cursor($column_name) [expr {$bottom + $height + $gap}]
 
     # strip offset from the gate centre, 0.03 um further out on the 0.15 um dog-bone devices
@@ -117,8 +124,8 @@ proc device {name type w l far gate near {gap 0.4} {before 0}} {
     }
     set rise [expr {max($w / 2.0 + 0.22, 0.37)}]
 
-    # widen the spare lower gate contact of a short device to the least metal1 area
-    if {$l <= 0.5} {
+    # widen the spare lower gate contact of a short narrow device to the least metal1 area
+    if {$lower && $l <= 0.5} {
         wire m1 $gate [at -0.3] [expr {$y - $rise - 0.08}] [at 0.3] [expr {$y - $rise + 0.08}]
     }
 
@@ -170,36 +177,42 @@ proc ring {layer x1 y1 x2 y2} {
     rect $layer [expr {$x2 - $width}] $y1 $x2 $y2
 }
 
-# Lay out a bundle's tracks from x, in the order given
+# Lay out a bundle's tracks from x, in the order given, with "-" for an empty place
 proc tracks {group x nets} {
     global track pitch
     foreach net $nets {
-        set track($group,$net) $x
+        if {$net ne "-"} {set track($group,$net) $x}
         set x [expr {$x + $pitch}]
     }
 }
 
 # Cell outline
-set width 50.0
+set width 51.4
 set base 1.4
 
 # Bundles and the order of their tracks
 tracks N1 14.3 {a1 dd VB VSS IN nx}
 tracks N2 20.5 {a1 a1c VB a1x PDB Y nx PD VSS}
-tracks N3 40.2 {Y f2s a2 NC o2s CMP VSS s2f s2 PDB PD}
+tracks N3 40.2 {Y f2s a2 NC o2s - CMP - VSS s2f s2 PDB PD}
 tracks P1 8.4 {t0 t2 dds a2s dd VDD PD PC a2}
-tracks P2 32.2 {VDD f1s o1s a1x q1 tq PG VB PC CMP PD PDB}
+tracks P2 37.8 {a1x PG VB PC q1 tq VDD f1s o1s - CMP - PD PDB}
 
 # Pack the channel lines, each net that joins two bundles or leaves as a pin
+# A net whose tracks share one x (CMP) crosses the channel straight on metal2 instead.
 foreach key [array names track] {
     lassign [split $key ,] group net
     if {$net ni {VSS VDD}} {lappend span($net) $track($key)}
 }
 foreach net {PD NG NC PG PC} {lappend span($net) 0.15}
 lappend span(NG) 2.0
+set straight {}
 set order {}
 foreach net [array names span] {
     if {[llength $span($net)] < 2} continue
+    if {[tcl::mathfunc::min {*}$span($net)] == [tcl::mathfunc::max {*}$span($net)]} {
+        lappend straight $net
+        continue
+    }
     lappend order [list $net [tcl::mathfunc::min {*}$span($net)] [tcl::mathfunc::max {*}$span($net)]]
 }
 set slots {}
@@ -210,6 +223,7 @@ foreach item [lsort -real -index 1 [lsort -index 0 $order]] {
     if {$slot == [llength $slots]} {lappend slots $right} else {lset slots $slot $right}
     set line($net) $slot
 }
+puts "channel: [array size line] nets on [llength $slots] lines"
 
 # Bundle N1: MNd and MNc1 array, X branch and keep-alive on the left, power-down diode on the right
 column left1 7.8 1 N1 $base
@@ -229,15 +243,11 @@ rect nsc [expr {$tap - 0.2}] [expr {$y - 1.2}] [expr {$tap + 0.2}] [expr {$y - 0
 rect nwell [expr {$tap - 0.6}] [expr {$y - 1.6}] [at [expr {-$side + 0.6}]] [expr {$y + 0.2}]
 
 column right1 18.9 -1 N1 $base
-device XMNNPA nmos 5 1 IN nx nx
-device XMNNPB nmos 5 1 IN nx nx
-device XMNNPC nmos 5 1 IN nx nx
-device XMNNPD nmos 5 1 IN nx nx
+device XMNNP nmos 20 1 IN nx nx
 
 # Bundle N2: positive copy cascode and the replica diode
 column right2 26.9 -1 N2 $base
-device XMNc1CA nmos 4 1 a1 VB a1c
-device XMNc1CB nmos 4 1 a1 VB a1c
+device XMNc1C nmos 8 1 a1 VB a1c
 device XMNc1X nmos 2 0.13 a1x PDB a1c
 device XMNCR nmos 2 1 VB VB Y
 device XMNNX nmos 2 0.13 VSS PD nx
@@ -253,11 +263,11 @@ device XMNDD nmos 1.5 10 VSS VSS VSS
 device XMNDR nmos 1.5 10 Y Y VSS
 device XMNf2C nmos 4 0.5 a2 NC f2s
 
-column right3 47.8 -1 N3 [expr {$base + 0.5}]
-device XMNo2C nmos 4 0.5 CMP NC o2s
+column right3 49.0 -1 N3 [expr {$base + 0.2}]
 device XMNf2X nmos 2 0.13 s2f PDB VSS
 device XMNo2X nmos 2 0.13 s2 PDB VSS
 device XMndi nmos 0.15 0.13 PDB PD VSS 1.2 0.8
+device XMNo2C nmos 4 0.5 CMP NC o2s 0.4 0.1
 
 # Substrate ring, the VSS rail along its bottom side
 set top 0
@@ -271,6 +281,7 @@ foreach net [array names line] {
     set line($net) [expr {$top + 0.8 + $line($net) * $pitch}]
 }
 set well [expr {$top + 0.8 + ([llength $slots] - 1) * $pitch + 0.8}]
+set middle [expr {($top + $well) / 2.0}]
 set base [expr {$well + 1.6}]
 
 # Bundle P1: MPd and MPc2 array, their cascodes and cut-offs on the right
@@ -284,14 +295,12 @@ device XMPDF pmos 4 4 VDD VDD VDD
 
 column right4 15.0 -1 P1 $base
 device XMPdX pmos 2 0.3 VDD PD t0
-device XMPdCA pmos 4 0.5 dd PC dds
-device XMPdCB pmos 4 0.5 dd PC dds
-device XMPc2CA pmos 4 0.5 a2 PC a2s
-device XMPc2CB pmos 4 0.5 a2 PC a2s
+device XMPdC pmos 8 0.5 dd PC dds
+device XMPc2C pmos 8 0.5 a2 PC a2s
 device XMPc2X pmos 2 0.3 VDD PD t2 0.4 0.6
 
 # Bundle P2: MPf1 and MPo1 array and the bias replica, the fold cascodes on the right
-column left5 27.6 1 P2 $base
+column left5 33.2 1 P2 $base
 device XMPDG pmos 2 4 VDD VDD VDD
 device XMPf1A pmos 2 4 f1s a1x VDD
 device XMPo1A pmos 2 4 o1s a1x VDD
@@ -301,9 +310,9 @@ device XMPDH pmos 2 4 VDD VDD VDD
 device XMPQ pmos 1.6 4 q1 PG tq
 device XMPQC pmos 1.6 1 VB PC q1
 
-column right5 41.0 -1 P2 $base
-device XMPf1C pmos 4 0.5 a1x PC f1s
+column right5 47.2 -1 P2 [expr {$base + 0.5}]
 device XMPo1C pmos 4 0.5 CMP PC o1s
+device XMPf1C pmos 4 0.5 a1x PC f1s 0.4 0.05
 device XMPQX pmos 1 0.13 tq PD VDD 1.2 0.4
 device XMpdi pmos 0.3 0.3 PDB PD VDD 1.2 0.9
 
@@ -336,6 +345,9 @@ foreach key [lsort [array names low]] {
         set y2 [expr {$ceiling - 0.6}]
         via v1 VDD $x [expr {$well + 0.8}]
         via v1 VDD $x [expr {$ceiling - 0.8}]
+    } elseif {$net in $straight} {
+        set y1 [expr {min($y1, $middle)}]
+        set y2 [expr {max($y2, $middle)}]
     } elseif {[info exists line($net)]} {
         set y1 [expr {min($y1, $line($net) - 0.15)}]
         set y2 [expr {max($y2, $line($net) + 0.15)}]
@@ -368,6 +380,7 @@ wire m4 CMP [expr {$x - 0.2}] $high(P2,CMP) [expr {$x + 0.2}] $ceiling
 
 # Label the ports, each where its wire meets the cell edge
 proc pin {net layer x y} {
+    puts [format "pin %-4s %s at %.2f %.2f" $net $layer $x $y]
     box [fmt $x] [fmt $y] [fmt $x] [fmt $y]
     label $net c $layer
     port make
@@ -390,7 +403,8 @@ if {[llength $clash] > 0} {
 }
 
 select top cell
-puts "lishyst_conveyor: [box values]"
+lassign [box values] x1 y1 x2 y2
+puts [format "lishyst_conveyor: %.2f by %.2f um" [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 save lishyst_conveyor
 writeall force
 gds write lishyst_conveyor
