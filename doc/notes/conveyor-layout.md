@@ -44,7 +44,7 @@ There is no other metal4 in the cell, and nothing above metal4.
 
 ## Results
 
-DRC has no violation and LVS matches, from `signoff run signoff/lishyst_conveyor.toml -j 2`, which ends SIGNOFF PASS. The block row drives IN from an ideal DC current source, holds CMP at 0.6 V and reads the gain error 100 (I_CMP - Iin) / Iin at Iin = +Iref and -Iref. I_CMP is positive out of the conveyor into CMP, so the positive path sources and the negative path sinks. The schematic rows come from `signoff sim signoff/lishyst_conveyor.toml conveyor --corner tt,slow,fast --schematic`.
+DRC has no violation and LVS matches, from `signoff run signoff/lishyst_conveyor.toml -j 2`, which ends SIGNOFF PASS. LVS matched from the first cut, and it compares 31 devices and 9 ports once the units are merged and the dummies dropped. NG has no device in the conveyor, so its pin is a bare metal3 stub, which netgen matches as an unconnected port. The block row drives IN from an ideal DC current source, holds CMP at 0.6 V and reads the gain error 100 (I_CMP - Iin) / Iin at Iin = +Iref and -Iref. I_CMP is positive out of the conveyor into CMP, so the positive path sources and the negative path sinks. The schematic rows come from `signoff sim signoff/lishyst_conveyor.toml conveyor --corner tt,slow,fast --schematic`.
 
 | gain error (%) | tt | slow | fast |
 |---|---|---|---|
