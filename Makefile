@@ -94,7 +94,7 @@ pending:
 	@cat signoff/pending
 
 # netlists of every transistor run that a record below makes
-NETLISTS := bank and core extracted from build/layout, conveyor and output block from their schematics
+NETLISTS := bank, conveyor, core and output block extracted from build/layout
 
 # runs from the design reviews, recorded under doc/runs, failures too
 # signoff sim of review bench $(1) with options $(3) into doc/runs/$(2).txt. A missed row exits 1 and is recorded;
