@@ -11,7 +11,7 @@ from .waves import MeasureError, read, value_at
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL = os.path.join(ROOT, "model")
-STEP_DECK = os.path.join(ROOT, "benches", "step.sp")
+STEP_STIMULUS = os.path.join(ROOT, "benches", "step_stimulus.sp")
 TOP = os.path.join(ROOT, "netlist", "lishyst.spice")
 STEP_NS = 0.5
 
@@ -331,8 +331,8 @@ def simulate_model(folder, parameters, points):
 
 
 def simulate_transistors(run):
-    """The step bench's deck on the corner's netlists."""
-    with open(STEP_DECK) as handle:
+    """The step bench's stimulus on the corner's netlists."""
+    with open(STEP_STIMULUS) as handle:
         body = [line for line in handle.read().splitlines() if not line.lower().startswith(".include")]
     run.spice("step", "\n".join(body) + "\n", {})
     return step.delays(os.path.join(run.folder, "step.dat"))
@@ -352,7 +352,7 @@ def figures(path, options):
             raise MeasureError(f"there is no file {needed}")
 
     vdd, iref = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_IREF"])
-    with open(STEP_DECK) as handle:
+    with open(STEP_STIMULUS) as handle:
         points = stimulus(handle.read())
     low, high = min(current for _, current in points), max(current for _, current in points)
 
