@@ -16,7 +16,14 @@ LAYERS = [
     ("Metal2", 10, 0, 0xc0c040, 7),
     ("Via2", 29, 0, 0x101010, 0),
     ("Metal3", 30, 0, 0xc040c0, 11),
+    ("Via3", 49, 0, 0x101010, 0),
+    ("Metal4", 50, 0, 0x40b0b0, 13),
+    ("Via4", 66, 0, 0x101010, 0),
+    ("Metal5", 67, 0, 0xe08020, 15),
 ]
+
+# pin labels, one text layer for each metal
+PINS = [8, 10, 30, 50, 67]
 
 
 def main(gds, png, size=1100):
@@ -34,9 +41,24 @@ def main(gds, png, size=1100):
         node.dither_pattern = dither
         view.insert_layer(view.end_layers(), node)
 
+    # name the pins in the top cell
+    for layer in PINS:
+        node = lay.LayerPropertiesNode()
+        node.source = f"{layer}/25@1"
+        node.frame_color = 0x000000
+        node.fill_color = 0x000000
+        node.dither_pattern = 1
+        node.set_upper_hier_level(1, False, 0)
+        view.insert_layer(view.end_layers(), node)
+    view.set_config("text-visible", "true")
+    view.set_config("text-color", "#000000")
+    view.set_config("default-text-size", "2")
+
     view.set_config("background-color", "#ffffff")
-    view.zoom_fit()
+    # leave room around the cell for the names of pins on its edge
     box = view.cellview(0).cell.dbbox()
+    box = box.enlarged(0.04 * box.width(), 0.04 * box.height())
+    view.zoom_box(box)
     scale = size / max(box.width(), box.height())
     width = max(200, int(scale * box.width()))
     height = max(200, int(scale * box.height()))
