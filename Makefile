@@ -36,21 +36,24 @@ function: layout python
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := lishyst_bank lishyst_core
 
-layout: $(DRAWN:%=build/layout/%.gds) build/layout/lishyst.gds
+layout: $(DRAWN:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
 	test -s $@
 
-# the macro, from the drawn cells that their scripts saved, with its LEF abstract
+# the macro, from the drawn cells that their scripts saved, with its LEF abstract and its view
+layout: build/layout/lishyst.gds
+views: doc/lishyst.png
+
 build/layout/lishyst.gds: layout/lishyst.tcl $(DRAWN:%=build/layout/%.gds)
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lishyst.tcl </dev/null
 	test -s $@
 	test -s build/layout/lishyst.lef
 
 # PNG views of the drawn cells, committed under doc
-views: $(DRAWN:%=doc/%.png) doc/lishyst.png
+views: $(DRAWN:%=doc/%.png)
 
 doc/%.png: build/layout/%.gds doc/draw_cell.py | python
 	python3 doc/draw_cell.py $< $@
