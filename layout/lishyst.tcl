@@ -50,23 +50,23 @@ proc pin {name layer x0 y0 x1 y1 class use} {
 # Pins of the blocks in their own coordinates
 array set bank {VSS 8.6 NG 9.6 NC 10.2 PD 11.4 IREF 12.0 ICN 17.4 PG 18.0 PC 18.6 ICP 22.2 VDD 23.2}
 set bank(right) 24.83
-set conveyor(size) {47.0 74.72}
-set conveyor(CMP) 29.6
-set conveyor(IN) 17.2
-set conveyor(left) {PD 33.08 NC 37.28 PC 37.88 PG 38.48 NG 39.08}
-set conveyor(rails) {VSS 0.4 VDD 73.92}
-set output(size) {56.4 40.2}
-set output(left) {PD 0.6 PG 39.3 PC 40.0}
+set conveyor(size) {50.0 67.34}
+set conveyor(CMP) 37.6
+set conveyor(IN) 16.7
+set conveyor(left) {NC 27.3 NG 27.9 PC 28.5 PD 29.1 PG 29.7}
+set conveyor(rails) {VSS 0.4 VDD 66.54}
+set output(size) {56.4 34.3}
+set output(left) {PD 0.6 PG 32.9 PC 33.6}
 set output(OUT) 5.5
-set output(rails) {VSS 4.55 VDD 8.35}
+set output(rails) {VSS 4.55 VDD 8.35 VSS 20.3 VDD 24.3}
 
 # Place the conveyor at the bottom of the column, the core above it and the output block on top.
-# CMP rises straight from the conveyor into the core at x 23.0 of the core, and the output block
+# CMP rises straight from the conveyor into the core at x 23.6 of the core, and the output block
 # shares the core's x origin, so its inputs meet the core's risers.
 set bottom 0.0
 set convx 45.6
 set convy $bottom
-set corex [expr {$convx + $conveyor(CMP) - 23.0}]
+set corex [expr {$convx + $conveyor(CMP) - 23.6}]
 set corey [expr {$convy + [lindex $conveyor(size) 1] + 10.0}]
 set outx $corex
 set outy [expr {$corey + 17.1}]
@@ -227,8 +227,8 @@ set y [expr {$outy + $output(OUT)}]
 hwire metal3 $y [expr {$outx + [lindex $output(size) 0]}] [expr {$edge - 0.15}]
 
 # Label the pins on the macro's edge
-pin VDD metal5 [expr {$left(VDD) - $strap}] [expr {$top - 0.3}] [expr {$left(VDD) + $strap}] $top inout power
-pin VSS metal5 [expr {$left(VSS) - $strap}] $bottom [expr {$left(VSS) + $strap}] [expr {$bottom + 0.3}] inout ground
+pin VDD metal5 [expr {$left(VDD) - $strap}] [expr {$top - 0.3}] $edge $top inout power
+pin VSS metal5 [expr {$left(VSS) - $strap}] $bottom [expr {$right(VSS) + $strap}] [expr {$bottom + 0.3}] inout ground
 foreach {net layer x} [list IN metal4 [expr {$convx + $conveyor(IN)}] IREF metal2 [expr {$bankx + $bank(IREF)}] PD metal2 $pd] {
     pin $net $layer [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] [expr {$bottom + 0.3}] input signal
 }
