@@ -2,7 +2,9 @@
 
 CONFIG := signoff/lishyst.toml
 BANK := signoff/lishyst_bank.toml
+CONVEYOR := signoff/lishyst_conveyor.toml
 CORE := signoff/lishyst_core.toml
+OUTPUT := signoff/lishyst_output.toml
 REVIEW := signoff/lishyst_review.toml
 CROSSINGS := benches/crossings.toml
 RECORDS := benches/records.toml
@@ -34,7 +36,7 @@ function: layout python
 
 # drawn cells, from their Magic scripts, into build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := lishyst_bank lishyst_core
+DRAWN := lishyst_bank lishyst_conveyor lishyst_core lishyst_output
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
@@ -91,7 +93,9 @@ pytest: python
 signoff: layout python
 	signoff run $(CONFIG) -j $(JOBS)
 	signoff run $(BANK) -j $(JOBS)
+	signoff run $(CONVEYOR) -j $(JOBS)
 	signoff run $(CORE) -j $(JOBS)
+	signoff run $(OUTPUT) -j $(JOBS)
 	signoff run $(REVIEW) -j $(JOBS)
 
 pending:
@@ -99,7 +103,7 @@ pending:
 	@cat signoff/pending
 
 # netlists of every transistor run that a record below makes
-NETLISTS := bank and core extracted from build/layout, conveyor and output block from their schematics
+NETLISTS := bank, conveyor, core and output block extracted from build/layout
 
 # runs from the design reviews, recorded under doc/runs, failures too
 # signoff sim of review bench $(1) with options $(3) into doc/runs/$(2).txt. A missed row exits 1 and is recorded;
