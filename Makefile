@@ -5,6 +5,7 @@ BANK := signoff/lishyst_bank.toml
 CONVEYOR := signoff/lishyst_conveyor.toml
 CORE := signoff/lishyst_core.toml
 OUTPUT := signoff/lishyst_output.toml
+MACRO := signoff/lishyst_macro.toml
 REVIEW := signoff/lishyst_review.toml
 CROSSINGS := benches/crossings.toml
 RECORDS := benches/records.toml
@@ -96,6 +97,7 @@ signoff: layout python
 	signoff run $(CONVEYOR) -j $(JOBS)
 	signoff run $(CORE) -j $(JOBS)
 	signoff run $(OUTPUT) -j $(JOBS)
+	signoff run $(MACRO) -j $(JOBS)
 	signoff run $(REVIEW) -j $(JOBS)
 
 pending:

@@ -50,11 +50,11 @@ proc pin {name layer x0 y0 x1 y1 class use} {
 # Pins of the blocks in their own coordinates
 array set bank {VSS 8.6 NG 9.6 NC 10.2 PD 11.4 IREF 12.0 ICN 17.4 PG 18.0 PC 18.6 ICP 22.2 VDD 23.2}
 set bank(right) 24.83
-set conveyor(size) {50.0 67.34}
-set conveyor(CMP) 37.6
+set conveyor(size) {51.4 65.65}
+set conveyor(CMP) 43.8
 set conveyor(IN) 16.7
-set conveyor(left) {NC 27.3 NG 27.9 PC 28.5 PD 29.1 PG 29.7}
-set conveyor(rails) {VSS 0.4 VDD 66.54}
+set conveyor(left) {NC 25.97 NG 26.57 PC 27.17 PD 27.77 PG 28.37}
+set conveyor(rails) {VSS 0.4 VDD 64.85}
 set output(size) {56.4 34.3}
 set output(left) {PD 0.6 PG 32.9 PC 33.6}
 set output(OUT) 5.5
