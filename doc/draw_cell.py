@@ -4,6 +4,7 @@ import sys
 
 import klayout.db as db
 import klayout.lay as lay
+from PIL import Image
 
 LAYERS = [
     ("NWell", 31, 0, 0x80c080, 9),
@@ -52,7 +53,6 @@ def main(gds, png, size=1100):
         view.insert_layer(view.end_layers(), node)
     view.set_config("text-visible", "true")
     view.set_config("text-color", "#000000")
-    view.set_config("default-text-size", "2")
 
     view.set_config("background-color", "#ffffff")
     # leave room around the cell for the names of pins on its edge
@@ -64,6 +64,9 @@ def main(gds, png, size=1100):
     height = max(200, int(scale * box.height()))
     print(f"writing {png}, {width} x {height} px")
     view.save_image(png, width, height)
+
+    # store the few colours of the view as a palette, which halves the file
+    Image.open(png).convert("RGB").quantize(colors=32, dither=Image.Dither.NONE).save(png, optimize=True)
 
 
 if __name__ == "__main__":

@@ -234,7 +234,7 @@ foreach {net layer x} [list IN metal4 [expr {$convx + $conveyor(IN)}] IREF metal
 }
 pin OUT metal3 [expr {$edge - 0.3}] [expr {$y - 0.15}] $edge [expr {$y + 0.15}] output signal
 
-# Take the outline from the GDS extent, which reaches 0.03 um past the bank's metal on the left
+# Take the outline from the GDS extent, since the bank's pSD reaches 0.03 um past its tap ring on the left
 box 0um [format %.3fum $bottom] [format %.3fum $edge] [format %.3fum $top]
 property FIXED_BBOX [box values]
 
