@@ -49,7 +49,6 @@ proc pin {name layer x0 y0 x1 y1 class use} {
 
 # Pins of the blocks in their own coordinates
 array set bank {VSS 8.6 NG 9.6 NC 10.2 PD 11.4 IREF 12.0 ICN 17.4 PG 18.0 PC 18.6 ICP 22.2 VDD 23.2}
-set bank(right) 24.83
 set conveyor(size) {51.4 65.65}
 set conveyor(CMP) 43.8
 set conveyor(IN) 16.7
@@ -79,6 +78,8 @@ place lishyst_bank $bankx $banky
 place lishyst_conveyor $convx $convy
 place lishyst_core $corex $corey
 place lishyst_output $outx $outy
+puts [format "lishyst: bank at (%.2f, %.2f), conveyor at (%.2f, %.2f), core at (%.2f, %.2f), output block at (%.2f, %.2f)" \
+    $bankx $banky $convx $convy $corex $corey $outx $outy]
 
 # Channel tracks between bank and column, metal4
 array set track {ICN 35.0 ICP 35.0 NG 36.0 NC 37.0 PD 38.0 PG 39.0 PC 40.0}
@@ -238,6 +239,7 @@ pin OUT metal3 [expr {$edge - 0.3}] [expr {$y - 0.15}] $edge [expr {$y + 0.15}] 
 box 0um [format %.3fum $bottom] [format %.3fum $edge] [format %.3fum $top]
 property FIXED_BBOX [box values]
 
+puts [format "lishyst: outline %.2f by %.2f um, writing GDS and LEF" $edge $top]
 select top cell
 save lishyst
 gds write lishyst
