@@ -79,7 +79,7 @@ The step rows simulate the macro extracted whole. The column on the right is the
 | slow | 229.1 ns | 215.0 ns | 222.7, 210.4 ns |
 | fast | 257.9 ns | 257.3 ns | 248.1, 254.0 ns |
 
-The limit is 300 ns. The step deck for the macro (benches/step_macro.sp) and the slicer's step deck (benches/step.sp) include the same stimulus (benches/step_stimulus.sp), and only the slicer's deck includes netlist/lishyst.spice. The split leaves the slicer's step at tt unchanged (236.34 and 223.16 ns, with the bank and core extracted).
+The limit is 300 ns. The step deck for the macro (benches/step_macro.sp) and the slicer's step deck (benches/step.sp) include the same stimulus (benches/step_stimulus.sp), and only the slicer's deck includes netlist/lishyst.spice. The split leaves the slicer's step at tt unchanged (236.34 and 223.16 ns before and after it, with the bank and core extracted). The model bench reads the same stimulus file, and its transistor step at tt (236.63 and 228.12 ns with the four cells extracted) equals the step bench's.
 
 signoff reads the macro's schematic from a list of files, the top level first and then the four blocks' netlists, and takes the LEF from the same [library] table.
 
