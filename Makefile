@@ -5,6 +5,7 @@ BANK := signoff/lishyst_bank.toml
 CONVEYOR := signoff/lishyst_conveyor.toml
 CORE := signoff/lishyst_core.toml
 OUTPUT := signoff/lishyst_output.toml
+MACRO := signoff/lishyst_macro.toml
 REVIEW := signoff/lishyst_review.toml
 CROSSINGS := benches/crossings.toml
 RECORDS := benches/records.toml
@@ -44,6 +45,15 @@ build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
 	test -s $@
+
+# the macro, from the drawn cells that their scripts saved, with its LEF abstract and its view
+layout: build/layout/lishyst.gds
+views: doc/lishyst.png
+
+build/layout/lishyst.gds: layout/lishyst.tcl $(DRAWN:%=build/layout/%.gds)
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lishyst.tcl </dev/null
+	test -s $@
+	test -s build/layout/lishyst.lef
 
 # PNG views of the drawn cells, committed under doc
 views: $(DRAWN:%=doc/%.png)
@@ -87,6 +97,7 @@ signoff: layout python
 	signoff run $(CONVEYOR) -j $(JOBS)
 	signoff run $(CORE) -j $(JOBS)
 	signoff run $(OUTPUT) -j $(JOBS)
+	signoff run $(MACRO) -j $(JOBS)
 	signoff run $(REVIEW) -j $(JOBS)
 
 pending:
