@@ -86,6 +86,9 @@ wrdata ramp_lag.dat v(vdd) v(out) i(Vsense)
 * Isweep carries the sweep, because a point that falls back to a transient operating point
 * takes Iin at its PWL start, and that start matches the DC value set above.
 * The points are indexed, because the down sweep runs its own scale backwards.
+* Raise gmin for the sweeps, because with the four blocks extracted the point just past Ith- at 0.5 uA and tt
+* failed every fallback. It moves no DC threshold by more than 0.01 nA at tt, slow and fast.
+option gmin=1e-10
 dc Isweep 0 $&span $&step
 let point = vector(length(v(out)))
 setscale point

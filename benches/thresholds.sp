@@ -58,11 +58,13 @@ echo "in_zero_v = $&vx"
 
 * start the ramp from the low state
 * A large step into the regeneration can leave Newton with no way back (timestep too small),
-* so the truncation tolerance is tightened to shorten the steps as CMP starts to move.
+* so the truncation tolerance is tightened to shorten the steps as CMP starts to move. At 0.1 the ramp at
+* fs, 1.08 V, -20 C and 4 uA still stopped at a flip once the four blocks were extracted, and 0.05 moves no
+* threshold by more than 0.002 % of Iref.
 * The 1 TOhm shunt on every node (1 pA at 1 V) lets the operating point at -2 Iref converge,
 * which failed at one fast sample of 200 without it.
 alter Iin dc = $&lowest
-option trtol=0.1 rshunt=1e12
+option trtol=0.05 rshunt=1e12
 tran 0.5u $&stop
 wrdata thresholds.dat v(vdd) v(out) i(Vsense)
 .endc

@@ -13,3 +13,7 @@ The nodes below were found from the node voltages at the end of a transient at t
 | lishyst_output | e1 | the two series PMOS of the RUN gate | It is the inner node of a NOR stack with both inputs high, as in any static gate. |
 
 In power-down the nodes between each PD cut-off and the mirror device that it cuts also float (the sources and cascode nodes s0 to s3, n0 to n3, t1 to t3, p1 and p2 in the bank, and q1, tq, VB, Y, dd, a1, a1c, a1x, a2, f2s, s2f, o2s and s2 in the conveyor, ts, f1, sf and tf in the core, m1, rs, rc and r1 in the output block). The mirror gates are parked at their rails, so none of these nodes can turn a device on, and the powerdown bench measures the current with them in whatever state the transient leaves. At the release each is pulled to its bias point within the wake-up hold, which wake_hold and wake_rise show at every corner.
+
+## Sweeps and ramps through a flip
+
+With the four blocks extracted, two runs stopped where the slicer flips, and ngspice named the node pd each time. The DC sweep of ramp_lag at tt and Iref = 0.5 uA failed at the point just past Ith- on the down sweep, after gmin stepping, source stepping and the transient fallback had all failed. The thresholds ramp at fs, 1.08 V, -20 C and 4 uA stopped at 309.7 us with a timestep of 6e-19 s (`signoff run` of the slicer and review configurations on the merged macro). Neither had failed with the conveyor and output block on their schematics, and both are numerical. The ramp_lag sweeps now run with gmin at 1e-10 S, which moves no DC threshold by more than 0.01 nA at tt, slow and fast, and the thresholds ramp runs with trtol at 0.05 instead of 0.1, which moves no threshold by more than 0.002 % of Iref at tt, slow and fast and costs no run time. Both runs then complete (build/signoff runs of the two benches at those points).
