@@ -41,6 +41,9 @@ DRAWN := lishyst_bank lishyst_conveyor lishyst_core lishyst_output
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
+# the core and the output block share their row procedures
+build/layout/lishyst_core.gds build/layout/lishyst_output.gds: layout/rows.tcl
+
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
