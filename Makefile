@@ -68,7 +68,7 @@ doc/%.png: build/layout/%.gds doc/draw_cell.py | python
 deps: tools python
 
 tools:
-	@for tool in ngspice magic iverilog vvp signoff python3; do \
+	@for tool in ngspice magic iverilog vvp yosys signoff python3; do \
 	  command -v $$tool >/dev/null || { echo "error: $$tool is not installed"; exit 1; }; done
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "error: no ihp-sg13g2 kit under PDK_ROOT ($$PDK_ROOT)"; exit 1; }
 

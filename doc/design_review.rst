@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the specification, the locked limits, the seed paper (Chong and Smith, "A CMOS current comparator with well-controlled hysteresis", sections "Basic principle" and "Silicon implementation") and the kit's model cards. A second review of the plan added R1 to R3, a review of the first cut added F14 to F19, the drawn bank and core added F20, and their review added F21 to F30; F27 is partly fixed, F28 and F29 are not fixed yet, and all three stand in signoff/pending. The table keeps each finding with its failing case, the fix and the run that covers it. Every figure comes from the CI run of the design as built, with the bank and core extracted (``bash .ci/run`` on a clean clone, which calls ``make test`` and so ``signoff run`` of every configuration), unless the row names another run; those runs are the make targets recorded in doc/runs/ on the same design.
+The plan was reviewed before design work by reading it against the specification, the locked limits, the seed paper (Chong and Smith, "A CMOS current comparator with well-controlled hysteresis", sections "Basic principle" and "Silicon implementation") and the kit's model cards. A second review of the plan added R1 to R3, a review of the first cut added F14 to F19, the drawn bank and core added F20, and their review added F21 to F30; F27 is partly fixed, F28 and F29 are not fixed yet, and all three stand in signoff/pending. The table keeps each finding with its failing case, the fix and the run that covers it. Every figure comes from the CI run of the design as built, with the four blocks extracted (``bash .ci/run`` on a clean clone, which calls ``make test`` and so ``signoff run`` of every configuration), unless the row names another run; those runs are the make targets recorded in doc/runs/ on the same design.
 
 .. list-table::
    :header-rows: 1
@@ -101,22 +101,22 @@ The plan was reviewed before design work by reading it against the specification
      - The CMP trip sat 0.092 V inside its window at fs, 1.08 V, -20 C and fs, 1.32 V, 85 C, and 0.080 V at fs, 1.08 V, 85 C.
      - minor
      - Clamps hung from a replica of the trip reached 0.115 V at every crossing but made ngspice stop on a timestep too small at changing corners, and were taken out. The third attempt resized inv1's PMOS (8/1 to 6/0.5), XMNCM (0.15/6 to 0.15/12) and XMPCL (1/4 to 0.6/4), which lifts the trip and lowers the clamp edge at fs (doc/notes/cmp-trip.md). For F21 XMNCM later moved to PC at 0.15/5 and XMPCL to PG (doc/notes/iref-range.md).
-     - Review row trip_margin at eleven corners, 0.119 V at fs, 1.08 V, -20 C (CI, bank and core extracted). All 15 crossings hold 0.119 V or more (make crossings). The ends of the Iref range are F21.
+     - Review row trip_margin at eleven corners, 0.119 V at fs, 1.08 V, -20 C (CI). All 15 crossings hold 0.119 V or more (make crossings). The ends of the Iref range are F21.
    * - F16
      - The step took 267 ns at fast and 287 ns at sf, 1.32 V, 85 C, because CMP slewed 0.74 V from a clamp level that did not follow the trip.
      - serious
      - Not fixed. Two attempts with clamps referenced to a replica of the trip met the 250 ns aim at tt, slow and fast, but could not be simulated at every corner and were taken out (doc/notes/step-response.md). The NMOS switch went from 2/0.5 to 1/0.5 and the PMOS steering device from 8/0.5 to 4/0.5, which takes capacitance off CMP, and with the wider PMOS cascodes of F27 the step at fast fell from 261.1 to 250.9 ns.
-     - step rows at tt, slow and fast (250.9 ns rise at fast, CI, bank and core extracted), review rows crossing_step_up and _down (281.2 ns rise at ss, 1.08 V, 85 C, CI; 282.6 ns at sf, 1.08 V, 85 C among the 15 crossings, make crossings), and the stretch rows step_up_aim and step_down_aim against 250 ns, missed and listed in signoff/pending.
+     - step rows at tt, slow and fast (254.0 ns fall at fast, CI), macro_step_up and _down on the macro extracted whole (257.9 ns rise at fast, CI), review rows crossing_step_up and _down (284.6 ns rise at ss, 1.08 V, 85 C, CI and among the 15 crossings, make crossings), and the stretch rows step_up_aim and step_down_aim against 250 ns, missed and listed in signoff/pending.
    * - F17
      - The pairs that set the thresholds spanned two cells, so neither could be common-centroid.
      - serious
-     - The NMOS copy (ICN) and the PMOS copy (ICP) moved into lishyst_bank beside their diodes, and the core takes their drains (doc/notes/ports.md).
-     - The drawn bank holds one NMOS array (dummy, MN0, MN1, MN2, MN3, MN3, MN2, MN1, MN0, dummy) and one PMOS array (dummy, MP2, MP1, MP1, MP2, dummy), and LVS matches it (signoff/lishyst_bank.toml in CI). With the bank and core extracted, the copy errors are 0.52 % (ICN) and 0.78 % (ICP) at fast, and the mismatch rows read 8.19 % (Ith+, fast) and 10.33 % (Ith-, slow) (CI).
+     - The NMOS copy (ICN) and the PMOS copy (ICP) moved into lishyst_bank beside their diodes, and the core takes their drains (doc/notes/ports.md). The conveyor's own pairs, which set the gain of each path, are drawn in lishyst_conveyor as four common-centroid arrays of two units per device between dummies (doc/notes/conveyor-layout.md).
+     - The drawn bank holds one NMOS array (dummy, MN0, MN1, MN2, MN3, MN3, MN2, MN1, MN0, dummy) and one PMOS array (dummy, MP2, MP1, MP1, MP2, dummy), and LVS matches it (signoff/lishyst_bank.toml in CI). The drawn conveyor holds the MNd and MNc1, MPd and MPc2, MPf1 and MPo1, and MNf2 and MNo2 arrays, each A B B A between dummies, and LVS matches it (signoff/lishyst_conveyor.toml in CI). The copy errors are 0.52 % (ICN) and 0.78 % (ICP) at fast, the conveyor's gain errors -1.36 % (positive path) and +1.61 % (negative path) at fast, and with the four blocks extracted the mismatch rows read 8.63 % (Ith+, fast) and 10.68 % (Ith-, slow) (CI).
    * - F18
      - Power-down read 46 nA at fast against 50 nA before extraction.
      - serious
      - Off devices at the lengths that leak least in this kit (0.13 um NMOS, 0.3 um PMOS), HOLD low in power-down so that CMP and ICN are lifted, and the conveyor's PMOS cut-offs at 2/0.3 (doc/notes/power-down-leakage.md).
-     - supply_powerdown at every corner on the extracted bank and core, 19.4 nA at fast (CI), against the 35 nA aim, and 19.4 nA at the worst of the 15 crossings (make crossings). Review row crossing_powerdown at the hot crossings.
+     - supply_powerdown at every corner on the four extracted blocks, 19.2 nA at fast (CI), against the 35 nA aim, and 19.2 nA at the worst of the 15 crossings (make crossings). Review row crossing_powerdown at the hot crossings.
    * - F19
      - Some operating points converged only through ngspice's transient fallback.
      - minor
@@ -126,12 +126,12 @@ The plan was reviewed before design work by reading it against the specification
      - With the core extracted, ngspice stopped on a timestep too small in the step bench at fast, about 260 ns after the step up.
      - serious
      - Every configuration sets trtol to 1, which takes shorter time steps. Runs with the extracted coupling capacitors tied to VSS, or with the schematic devices and the extracted capacitors, finished, so no single element was to blame (doc/notes/core-layout.md).
-     - step at fast on the extracted bank and core, 250.9 and 249.5 ns (CI), and every bench at the 15 crossings (make crossings).
+     - step at fast on the four extracted blocks, 248.1 and 254.0 ns (CI), and every bench at the 15 crossings (make crossings).
    * - F21
      - At Iref = 4 uA the CMP window nearly closed: 7.4 mV of margin about the trip at slow, 6.5 mV at fs, 1.08 V, -20 C, 18.7 mV at ss, 1.08 V, 85 C and 21.9 mV at fast; at 0.5 uA 62 mV at fs, 1.32 V, 85 C.
      - serious
      - Partly fixed, in three recorded attempts (doc/notes/iref-range.md): the clamp gates swapped (XMNCM on PC, XMPCL on PG), a weaker NC-gated clamp (0.15/4), XMNCM shortened to 5 um to keep the step, and equal 4/0.5 cascodes in the conveyor's output pairs. The trip follows the supply and the process while the NMOS side's lower edge rises with Iref, so at 4 uA the cold 1.08 V corners and fast stay under 0.1 V. The row stays in signoff/pending, and the datasheet derates Iref per corner.
-     - Review rows trip_margin_range at 0.5 and 4 uA, missed: 0.023 V at fs, 1.08 V, -20 C, 4 uA, and 0.096 V at fs, 1.08 V, 85 C, 0.5 uA; trip_margin at 1 uA, 0.119 V at fs, 1.08 V, -20 C; threshold_range_pos and _neg, +4.22 % and -4.87 % (fast, 0.5 uA) (CI). The margin from 0.5 to 4 uA at the eleven review corners (make trip-window, doc/runs/trip_window.txt).
+     - Review rows trip_margin_range at 0.5 and 4 uA, missed at seven of 22 points, all at 4 uA, down to 0.023 V at fs, 1.08 V, -20 C; trip_margin at 1 uA, 0.119 V at fs, 1.08 V, -20 C; threshold_range_pos and _neg, +4.17 % and -4.46 % (fast, 0.5 uA) (CI). The margin from 0.5 to 4 uA at the eleven review corners (make trip-window, doc/runs/trip_window.txt).
    * - F22
      - Release to OUT rising at Iref = 0.5 uA took 2.22 us at slow with 1.2 uA at IN, while the datasheet promised 2 us over the whole Iref range.
      - serious
@@ -141,12 +141,12 @@ The plan was reviewed before design work by reading it against the specification
      - The VDD current at the signal's levels was not reported: 13.1 to 13.4 uA at -2 Iref, of which 2 uA is the input, while the datasheet said "under 10 uA".
      - serious
      - Review rows report the VDD current at -2, 0 and +2 Iref at every review corner, and hold the macro's own current, the VDD current less the input's share at -2 Iref, within 12 uA. The datasheet gives all three levels with the input's share named. No change was made for the clamp alone, but the weaker low CMP clamps of F21 pass less: at -2 Iref the VDD current fell from 13.13, 13.21 and 13.35 uA to 12.13, 11.55 and 13.17 uA at tt, slow and fast, and read 12.14, 11.58 and 13.18 uA on the design as built.
-     - Review rows supply_own_negative, supply_own_zero and supply_own_positive, 11.18, 10.57 and 7.63 uA at fast, and the totals supply_total_negative, _zero and _positive, 13.18, 10.57 and 7.63 uA at fast, of which 2.0 uA at -2 Iref is the input (CI).
+     - Review rows supply_own_negative, supply_own_zero and supply_own_positive, 11.08, 10.45 and 7.60 uA at fast, and the totals supply_total_negative, _zero and _positive, 13.07, 10.45 and 7.60 uA at fast, of which 2.0 uA at -2 Iref is the input (CI).
    * - F24
      - The wake timer's capacitor was a MIM, which the specification's device set does not allow.
      - serious
      - The gate of an sg13_lv PMOS (5/4 um) with source, drain and well on VDD, sized on the timer's hold against the MIM's (doc/notes/wake-timer.md).
-     - No netlist holds a device but sg13_lv_nmos, sg13_lv_pmos and the kit's flop on the bench. The wake rows hold at every corner (CI): release to OUT rising at 1.2 uA within 1.67 us (slow), and OUT at most 0.010 % of VDD at 0.8 uA (fast).
+     - No netlist holds a device but sg13_lv_nmos, sg13_lv_pmos and the kit's flop on the bench. The wake rows hold at every corner (CI): release to OUT rising at 1.2 uA within 1.69 us (slow), and OUT at most 0.110 % of VDD at 0.8 uA (fast).
    * - F25
      - The recorded review runs came from a superseded design, and the power-down record read 42.6 nA where the README quoted 18.0 nA.
      - serious
@@ -161,7 +161,7 @@ The plan was reviewed before design work by reading it against the specification
      - After -6 uA a step to +2 uA took 340.7, 448.1 and 333.2 ns at tt, slow and fast, and IN fell to -0.432 V at slow. After +6 uA the step to -2 uA missed 300 ns at six hot corners, up to 317.6 ns at fs, 1.08 V, 85 C.
      - serious
      - Partly fixed (doc/notes/overload.md). MPdC and MPc2C went from 4/1 to 8/0.5, because the 4/1 cascode capped MPd's branch just under 6 uA and the rest of the input came out of X. A keep-alive PMOS (XMPK, 0.15/10, gate on VB) from dd into X holds MPd on under a positive overload. A keep-alive gated from Y moved the thresholds at fast and 0.5 uA by 1.1 % and was dropped. Recovery still misses 300 ns at three hot crossings, where the plain step is slowest and the fold node a2 carries the whole overload. The rows stay in signoff/pending.
-     - Review rows overload_in_low and overload_in_high at every review corner, 0.161 V (fast) and 0.593 V (ss, 1.08 V, 85 C). Review rows overload_recovery_up and overload_recovery_down, missed: 307.9 ns at ss, 1.08 V, 85 C and 310.0 ns at fs, 1.08 V, 85 C, met at nine and eight of eleven corners (CI). With the smaller switch and steering devices of F16 the recovery is up to 6 ns shorter than in the overload note's runs.
+     - Review rows overload_in_low and overload_in_high at every review corner, 0.163 V (fast) and 0.603 V (ss, 1.08 V, 85 C). Review rows overload_recovery_up and overload_recovery_down, missed: 310.8 and 318.5 ns at ss, 1.08 V, 85 C, met at ten and eight of eleven corners (CI). With the four blocks extracted the slowest recovery grew from 310.0 ns (bank and core extracted) to 318.5 ns.
    * - F29
      - The locked mismatch rows draw 30 fixed samples, and the Ith- margin at slow rested on which 30 they were. CI's set reads 9.96 % at slow, and the five following sets of 30 of the same 200 samples read 9.19 to 13.16 %.
      - serious
@@ -171,4 +171,4 @@ The plan was reviewed before design work by reading it against the specification
      - With PD low while VDD and the reference ramp from zero in 10 us, OUT came up high at fast with 0.8 uA at IN and stayed there.
      - serious
      - The power-up sequence is PD high through the ramp, stated in the datasheet. A power-up with PD low is not held: the reference ramps with the supply, so a fixed input lies above the momentary Iref and the slicer rightly decides high (doc/notes/power-up.md).
-     - Review rows powerup_hold_ramp, powerup_hold_release, powerup_rise_time and powerup_rise_once at every review corner: OUT at most 0.010 % of VDD at 0.8 uA, and one rise within 1.62 us at 1.2 uA (CI); PD low through the ramp, OUT high at tt and fast (make powerup-pd-low, doc/runs/powerup_pd_low.txt).
+     - Review rows powerup_hold_ramp, powerup_hold_release, powerup_rise_time and powerup_rise_once at every review corner: OUT at most 0.109 % of VDD at 0.8 uA, and one rise within 1.66 us at 1.2 uA (CI); PD low through the ramp, OUT high at tt and fast (make powerup-pd-low, doc/runs/powerup_pd_low.txt).

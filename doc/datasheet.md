@@ -28,41 +28,43 @@ The input current enters a class-AB current conveyor, which holds IN at low impe
 
 ## Electrical characteristics
 
-Figures hold at Iref = 1 uA and untrimmed unless the conditions say otherwise. The source column says what was simulated: "extracted" means the bank and core from their drawn layouts (capacitance only) with the conveyor and output block from their schematics, and "model" means the real-number model with its parameters from block runs at that corner. The runs are listed below the table. Where a figure is given at one corner, it is the worst of tt, slow and fast unless the table says otherwise.
+Figures hold at Iref = 1 uA and untrimmed unless the conditions say otherwise. The source column says what was simulated: "extracted" means the four blocks from their drawn layouts (capacitance only) with the top level from its schematic, "macro" means the macro extracted whole, and "model" means the real-number model with its parameters from block runs at that corner. The runs are listed below the table. Where a figure is given at one corner, it is the worst of tt, slow and fast unless the table says otherwise.
 
 | parameter | conditions | value | limit | corner | source | run |
 |---|---|---|---|---|---|---|
-| Ith+ error, 100 (Ith+ - Iref) / Iref | Iref 0.5, 1 and 4 uA | +2.02 % | within 3 % | tt, 4 uA | extracted | CI |
-| Ith- error, 100 (-Ith- - Iref) / Iref | Iref 0.5, 1 and 4 uA | +1.46 % | within 3 % | tt, 0.5 uA | extracted | CI |
-| Ith+ and Ith- error at every review corner | Iref 0.5 and 4 uA | +4.22 %, -4.87 % | within 5 % | fast, 0.5 uA | extracted | CI |
+| Ith+ error, 100 (Ith+ - Iref) / Iref | Iref 0.5, 1 and 4 uA | +1.90 % | within 3 % | tt, 4 uA | extracted | CI |
+| Ith- error, 100 (-Ith- - Iref) / Iref | Iref 0.5, 1 and 4 uA | +1.45 % | within 3 % | tt, 0.5 uA | extracted | CI |
+| Ith+ and Ith- error at every review corner | Iref 0.5 and 4 uA | +4.17 %, -4.46 % | within 5 % | fast, 0.5 uA | extracted | CI |
 | Ith+ and Ith- | Iref 1 uA | 1.016 uA, -1.014 uA | | tt | extracted | plots |
 | Ith+ and Ith- | Iref 1 uA | 1.029 uA, -0.984 uA | | fast | extracted | plots |
-| threshold error, mean +/- 3 sigma of 30 mismatch samples | | 8.19 % (Ith+), 10.33 % (Ith-) | within 12 % | fast, slow | extracted | CI |
+| threshold error, mean +/- 3 sigma of 30 mismatch samples | | 8.63 % (Ith+), 10.68 % (Ith-) | within 12 % | fast, slow | extracted | CI |
 | the same on 200 samples | | 9.06 % (Ith+), 10.98 % (Ith-) | within 12 % | fast, slow | extracted | mismatch |
-| threshold lag of the ramp bench | | 0.30 % of Iref | 0.5 % | tt | extracted | CI |
-| step -2 to +2 uA, input edge to OUT at VDD/2 | | 236 ns typ, 251 ns max | 300 ns | tt, fast | extracted | CI |
-| step +2 to -2 uA | | 223 ns typ, 249 ns max | 300 ns | tt, fast | extracted | CI |
-| step at the 15 crossings of supply, temperature and process | | 283 ns max | 300 ns | sf, 1.08 V, 85 C | extracted | crossings |
-| recovery from 6 uA to the opposite 2 uA, input edge to OUT at VDD/2 | -6 to +2 uA; +6 to -2 uA | 258 / 269 ns typ, 308 / 310 ns max, missed at five of 22 points | 300 ns | tt; ss, 1.08 V, 85 C and fs, 1.08 V, 85 C | extracted | CI |
-| IN voltage while 6 uA is pulled from or pushed into IN | | 0.161 to 0.593 V | -0.3 to 0.7 V | fast; ss, 1.08 V, 85 C | extracted | CI |
-| decision time from rest, input step to OUT at VDD/2 | +1.1 and -1.1 Iref | 702 / 811 ns typ, 852 ns max | | tt; fs, -1.1 Iref | extracted | CI |
-| active supply current, Iref included | zero input, OUT low | 9.45 uA | 12 uA | tt | extracted | CI |
-| VDD current, Iref included | -2 Iref, of which 2.0 uA is the input leaving through IN | 12.14 uA typ, 13.18 uA max | | tt, fast | extracted | CI |
-| the macro's own current at -2 Iref, the input's share taken out | | 10.14 uA typ, 11.18 uA max | 12 uA | tt, fast | extracted | CI |
-| VDD current, Iref included | zero input, the larger OUT state | 9.45 uA typ, 10.57 uA max | 12 uA | tt, fast | extracted | CI |
-| VDD current, Iref included | +2 Iref | 7.05 uA typ, 7.63 uA max | 12 uA | tt, fast | extracted | CI |
-| power-down supply current | reference off | 19.4 nA | 50 nA | fast | extracted | CI |
-| highest OUT after release | 0.8 uA input | 0.010 % of VDD | 10 % | fast | extracted | CI |
-| release to OUT rising | 1.2 uA input | 1.52 us typ, 1.67 us max | 2 us | tt, slow | extracted | plots, CI |
+| threshold lag of the ramp bench | | 0.28 % of Iref | 0.5 % | tt | extracted | CI |
+| step -2 to +2 uA, input edge to OUT at VDD/2 | | 237 ns typ, 248 ns max | 300 ns | tt, fast | extracted | CI |
+| the same on the macro extracted whole | | 245 ns typ, 258 ns max | 300 ns | tt, fast | macro | CI |
+| step +2 to -2 uA | | 228 ns typ, 254 ns max | 300 ns | tt, fast | extracted | CI |
+| the same on the macro extracted whole | | 232 ns typ, 257 ns max | 300 ns | tt, fast | macro | CI |
+| step at the 15 crossings of supply, temperature and process | | 285 ns max | 300 ns | ss, 1.08 V, 85 C | extracted | crossings |
+| recovery from 6 uA to the opposite 2 uA, input edge to OUT at VDD/2 | -6 to +2 uA; +6 to -2 uA | 258 / 275 ns typ, 311 / 318 ns max, missed at four of 22 points | 300 ns | tt; ss, 1.08 V, 85 C | extracted | CI |
+| IN voltage while 6 uA is pulled from or pushed into IN | | 0.163 to 0.603 V | -0.3 to 0.7 V | fast; ss, 1.08 V, 85 C | extracted | CI |
+| decision time from rest, input step to OUT at VDD/2 | +1.1 and -1.1 Iref | 677 / 784 ns typ, 837 ns max | | tt; ss, 1.08 V, 85 C, +1.1 Iref | extracted | CI |
+| active supply current, Iref included | zero input | 9.21 uA | 12 uA | tt | extracted | CI |
+| VDD current, Iref included | -2 Iref, of which 2.0 uA is the input leaving through IN | 11.94 uA typ, 13.07 uA max | | tt, fast | extracted | CI |
+| the macro's own current at -2 Iref, the input's share taken out | | 9.94 uA typ, 11.08 uA max | 12 uA | tt, fast | extracted | CI |
+| VDD current, Iref included | zero input, the larger OUT state | 9.21 uA typ, 10.45 uA max | 12 uA | tt, fast | extracted | CI |
+| VDD current, Iref included | +2 Iref | 6.95 uA typ, 7.60 uA max | 12 uA | tt, fast | extracted | CI |
+| power-down supply current | reference off | 19.2 nA | 50 nA | fast | extracted | CI |
+| highest OUT after release | 0.8 uA input | 0.110 % of VDD | 10 % | fast | extracted | CI |
+| release to OUT rising | 1.2 uA input | 1.53 us typ, 1.69 us max | 2 us | tt, slow | extracted | CI |
 | OUT rising edges after release | 1.2 uA input | 1 | 1 | every corner | extracted | CI |
 | CMP trip to the nearer edge of its window | Iref 1 uA | 0.119 V | at least 0.1 V | fs, 1.08 V, -20 C | extracted | CI |
 | the same | Iref 0.5 and 4 uA | 0.023 V, missed (see "Iref range") | at least 0.1 V | fs, 1.08 V, -20 C, 4 uA | extracted | CI |
-| model step error against the transistors | larger of rise and fall | 5.1 % typ, 7.8 % max | 20 % | tt, fast | model against extracted | CI |
-| power-up with PD high through a 10 us ramp | highest OUT at 0.8 uA after the release; release to OUT rising at 1.2 uA | 0.010 % of VDD; 1.62 us max | 10 %; 2 us | fs, 1.32 V, 85 C; slow | extracted | CI |
+| model step error against the transistors | larger of rise and fall | 6.1 % typ, 8.1 % max | 20 % | tt, fast | model against extracted | CI |
+| power-up with PD high through a 10 us ramp | highest OUT at 0.8 uA after the release; release to OUT rising at 1.2 uA | 0.109 % of VDD; 1.66 us max | 10 %; 2 us | fast; slow | extracted | CI |
 
 | run | what was run |
 |---|---|
-| CI | `bash .ci/run` on a clean clone, which calls `make test`: both layouts built, then `signoff run` on every configuration in signoff/ |
+| CI | `bash .ci/run` on a clean clone, which calls `make test`: the five layouts built, then `signoff run` on every configuration in signoff/ |
 | plots | `make plots`, recorded in doc/runs/plots.txt |
 | trip-window | `make trip-window`, recorded in doc/runs/trip_window.txt |
 | wake-iref | `make wake-iref`, recorded in doc/runs/wake_iref.txt |
@@ -169,26 +171,41 @@ The bit error rate falls from one half to nothing between 1.05 and 1.1 uA at eve
 
 ## Layout
 
+The macro is 126.6 um wide and 153.2 um high (19393 um2), with its origin at the lower left corner, and uses Metal1 to Metal5. Every pin lies on the macro's edge on one metal.
+
+| pin | direction | layer | edge | position from the origin |
+|---|---|---|---|---|
+| VDD | power | Metal5 | top | bar from x = 41.2 to 126.6 um, y = 151.98 to 153.18 um |
+| VSS | ground | Metal5 | bottom | bar from x = 43.4 to 124.4 um, y = 0 to 0.3 um |
+| IN | input | Metal4 | bottom | x = 62.3 um, 0.4 um wide |
+| IREF | input | Metal2 | bottom | x = 21.03 um, 0.3 um wide |
+| PD | input | Metal2 | bottom | x = 15.4 um, 0.3 um wide |
+| OUT | output | Metal3 | right | y = 98.25 um, 0.3 um wide |
+
 | cell | size | area |
 |---|---|---|
 | lishyst_bank | 33.9 x 139.1 um | 4709 um2 |
+| lishyst_conveyor | 51.4 x 65.7 um | 3374 um2 |
 | lishyst_core | 52.3 x 23.1 um | 1209 um2 |
+| lishyst_output | 56.4 x 34.3 um | 1935 um2 |
 
-The bank holds the reference diode, the two threshold copies and their cascodes in one NMOS and one PMOS common-centroid array with dummies at both ends. In the core the switch and steering pairs stand in mirrored columns, and CMP is one short Metal3 track. Both cells pass DRC with zero errors and match their schematics in LVS (run CI). The conveyor and the output block are not drawn yet, so the macro's outline is not final.
+The bank holds the reference diode, the two threshold copies and their cascodes in one NMOS and one PMOS common-centroid array with dummies at both ends. The conveyor draws the pairs that set the gain of each path (MNd with MNc1, MPd with MPc2, MPf1 with MPo1, MNf2 with MNo2) as common-centroid arrays with dummies. In the core the switch and steering pairs stand in mirrored columns. The macro and each cell pass DRC with zero errors and match their schematics in LVS, and the LEF abstract passes signoff's LEF check (run CI).
 
-| lishyst_bank | lishyst_core |
-|---|---|
-| ![lishyst_bank](lishyst_bank.png) | ![lishyst_core](lishyst_core.png) |
+![lishyst](lishyst.png)
 
 ## Integration
+
+**Placing the macro.** `make layout` writes the macro's GDS (build/layout/lishyst.gds) and its LEF abstract (build/layout/lishyst.lef, CLASS BLOCK, the inside covered by obstructions on GatPoly and Metal1 to Metal5). Place it as a hard macro and route to the pins from outside its outline. For a digital top level, model/lishyst_stub.v declares the module lishyst with its six pins as a black box, and VDD and VSS appear only when USE_POWER_PINS is defined. Connect VDD and VSS to the two Metal5 bars. Inside the macro every block is fed from both ends, so one connection to each bar is enough. The macro has no pin of its own for the substrate. Its substrate ties are on VSS.
+
+**Pin loads.** The verified loads are a current source of 10 MOhm with 1 pF at IN, a current source at IREF, PD driven through 1 kOhm with 1 ns edges, and the D input of one sg13g2_dfrbp_1 at OUT. OUT is an inverter of 2/0.3 PMOS and 1/0.13 NMOS. Keep the wire from IN short, because IN is the conveyor's low-impedance X node and extra capacitance there slows the step.
 
 **Reference.** Source Iref into IREF from a current source. At Iref = 1 uA the pin sits at 0.54 V at tt, 0.67 V at slow and 0.40 V at fast (the model bench's iref_pin_v, run CI), so at 1.08 V the source has about 0.4 V of room. The pin feeds the bank's stacked NMOS diodes through a transmission gate. In power-down the gate isolates the pin, so a source that stays on drives IREF toward VDD. Switch the reference off together with PD, as the power-down figure assumes.
 
 **Input.** Drive IN from a current source. The verified case is a source of 10 MOhm with 1 pF. IN sits near 0.32 V (tt) at zero input. In power-down a positive input is sunk to VSS and a negative one is drawn through a diode, so IN stays above -0.3 V at -2 uA (-0.218 V at slow, run CI).
 
-**Power-down timing.** Raise PD to power down, and OUT is forced low. On release, OUT is held low while an internal timer runs (0.81 us at fast to 1.24 us at slow at Iref = 1 uA, the model bench's hold parameter in run CI; see the table below for other Iref), and then follows the input. A PD pulse of 100 ns is enough to reset the timer (CI, review configuration). Allow 2 us after release before you rely on OUT.
+**Power-down timing.** Raise PD to power down, and OUT is forced low. On release, OUT is held low while an internal timer runs (0.82 us at fast to 1.28 us at slow at Iref = 1 uA, the model bench's hold parameter in run CI; see the table below for other Iref), and then follows the input. A PD pulse of 100 ns is enough to reset the timer (CI, review configuration). Allow 2 us after release before you rely on OUT.
 
-**Wake-up against Iref.** The hold and the first decision both run on copies of Iref, so the wake-up time follows 1/Iref. Release to OUT rising at 1.2 Iref, and the hold (release to the end of the timer), with the bank and core extracted (run wake-iref; the 1 uA row from run CI):
+**Wake-up against Iref.** The hold and the first decision both run on copies of Iref, so the wake-up time follows 1/Iref. Release to OUT rising at 1.2 Iref, and the hold (release to the end of the timer), with the four blocks extracted (run wake-iref):
 
 | Iref | hold, tt / slow / fast | release to OUT rising at 1.2 Iref, tt / slow / fast | highest OUT at 0.8 Iref |
 |---|---|---|---|
@@ -198,17 +215,16 @@ The bank holds the reference diode, the two threshold copies and their cascodes 
 
 At Iref = 0.5 uA the 2 us that holds at 1 uA is passed at tt and slow, so allow 3 us there.
 
-**Power-up.** Hold PD high while VDD and the reference ramp up, and release it once both have settled. With VDD and Iref ramped from zero in 10 us and PD released 5 us later, OUT stays low at 0.8 Iref and rises once at 1.2 Iref at every review corner (review rows powerup_hold_ramp, powerup_hold_release, powerup_rise_time and powerup_rise_once: OUT at most 0.010 % of VDD at 0.8 Iref, and one rise within 1.62 us at 1.2 Iref, run CI). With PD low through the ramp this does not hold: OUT comes up high at 0.8 Iref at tt and fast and stays there (run powerup-pd-low), because the reference ramps with the supply and a fixed input lies above the momentary Iref, so the slicer rightly decides high and its hysteresis keeps it there. The macro has no power-on reset of its own; PD is its reset (doc/notes/power-up.md).
+**Power-up.** Hold PD high while VDD and the reference ramp up, and release it once both have settled. With VDD and Iref ramped from zero in 10 us and PD released 5 us later, OUT stays low at 0.8 Iref and rises once at 1.2 Iref at every review corner (review rows powerup_hold_ramp, powerup_hold_release, powerup_rise_time and powerup_rise_once: OUT at most 0.109 % of VDD at 0.8 Iref, and one rise within 1.66 us at 1.2 Iref, run CI). With PD low through the ramp this does not hold: OUT comes up high at 0.8 Iref at tt and fast and stays there (run powerup-pd-low), because the reference ramps with the supply and a fixed input lies above the momentary Iref, so the slicer rightly decides high and its hysteresis keeps it there. The macro has no power-on reset of its own; PD is its reset (doc/notes/power-up.md).
 
 **Sampling OUT.** OUT is asynchronous, and its delay grows as the input's overdrive beyond the threshold shrinks, because CMP charges with the net current (t = Cp dV / di). For a step to +/-2 Iref OUT settles within 300 ns. Near the thresholds it takes longer, about 0.8 us at 10 % overdrive and 1.5 us at 5 %, so leave enough time between the input edge and the sampling clock for the smallest overdrive you need (see the decision time plot and the long records). The verified load is the D input of one sg13g2_dfrbp_1.
 
 ## Known limits
 
-- The locked stretch rows are missed: the step takes up to 251 ns against 150 ns, and the mismatch error reaches 8.2 % and 10.3 % against 6 % (run CI), and 9.1 % and 11.0 % on 200 samples (run mismatch).
-- The project's own step aim of 250 ns is missed at fast and at several crossings, up to 283 ns (run crossings).
-- Recovery from a 6 uA overload to the opposite 2 uA takes up to 310 ns at the hot 1.08 V and 1.32 V crossings, against 300 ns (run CI). IN stays within 0.16 to 0.59 V.
+- The locked stretch rows are missed: the step takes up to 254 ns against 150 ns (258 ns on the macro extracted whole), and the mismatch error reaches 8.6 % and 10.7 % against 6 % (run CI), and MISMATCH200 on 200 samples (run mismatch).
+- The project's own step aim of 250 ns is missed at fast and at several crossings, up to 285 ns (run crossings).
+- Recovery from a 6 uA overload to the opposite 2 uA takes up to 319 ns at the hot 1.08 V and 1.32 V crossings, against 300 ns (run CI). IN stays within 0.16 to 0.60 V.
 - Iref is derated at several corners, down to 1 uA at fs, 1.08 V, -20 C, and at 0.5 uA the threshold spread under mismatch reaches 13 % at fast (see "Iref range").
 - At Iref = 0.5 uA the wake-up takes up to 2.74 us (slow).
 - A power-up with PD low can leave OUT high at 0.8 Iref; hold PD high through the supply ramp.
-- The long records were made on the design before the Iref-range changes, the switch sizes and the overload fix, and were not run again.
-- The conveyor and the output block are simulated from their schematics with estimated wire loads.
+- The long records were made on the design before the Iref-range changes, the switch sizes, the overload fix and the drawn conveyor and output block, and were not run again.
