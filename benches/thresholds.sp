@@ -61,10 +61,10 @@ echo "in_zero_v = $&vx"
 * so the truncation tolerance is tightened to shorten the steps as CMP starts to move. At 0.1 the ramp at
 * fs, 1.08 V, -20 C and 4 uA still stopped at a flip once the four blocks were extracted, and 0.05 moves no
 * threshold by more than 0.002 % of Iref.
-* The 1 TOhm shunt on every node (1 pA at 1 V) lets the operating point at -2 Iref converge,
-* which failed at one fast sample of 200 without it.
+* The 100 GOhm shunt on every node (10 pA at 1 V) lets the operating point at -2 Iref converge. It failed
+* at one fast sample of 200 without a shunt, and at four with 1 TOhm once the four blocks were extracted.
 alter Iin dc = $&lowest
-option trtol=0.05 rshunt=1e12
+option trtol=0.05 rshunt=1e11
 tran 0.5u $&stop
 wrdata thresholds.dat v(vdd) v(out) i(Vsense)
 .endc

@@ -182,11 +182,11 @@ The threshold spread was also run on 200 samples at slow and fast (run mismatch)
 
 A strong input near the transmitter can reach three times the pattern's amplitude. The review rows hold IN within -0.3 to 0.7 V at 6 uA of either sign and time the recovery from 6 uA to the opposite 2 uA at every review corner. The cascodes of MPd and its copy MPc2 went from 4/1 to 8/0.5, so that the negative path delivers 6 uA with Mcn in saturation, and a keep-alive PMOS from MPd's gate into X holds that path on under a positive overload (doc/notes/overload.md). IN now stays between 0.163 V (fast) and 0.603 V (ss, 1.08 V, 85 C), against -0.432 V at slow before, and recovery takes 258 and 275 ns at tt. It misses 300 ns at four of 22 points, all at the hot 1.08 V and 1.32 V crossings where the plain step is slowest, up to 318.5 ns (run CI, four blocks extracted), and the two rows stay in signoff/pending.
 
-The review row decision_time prints the time from rest at zero input to OUT for a step to +1.1 Iref or -1.1 Iref. It reads 677 ns (rise) and 784 ns (fall) at tt and at most 837 ns (ss, 1.08 V, 85 C, +1.1 Iref) over the review corners (run CI), and gates nothing. `make decision` sweeps the overdrive from 5 to 200 % at tt, slow and fast for the datasheet's plot: at 5 % a decision takes up to 1.48 us, and at 100 % 161 to 204 ns (run decision).
+The review row decision_time prints the time from rest at zero input to OUT for a step to +1.1 Iref or -1.1 Iref. It reads 677 ns (rise) and 784 ns (fall) at tt and at most 837 ns (ss, 1.08 V, 85 C, +1.1 Iref) over the review corners (run CI), and gates nothing. `make decision` sweeps the overdrive from 5 to 200 % at tt, slow and fast for the datasheet's plot: at 5 % a decision takes up to 1.42 us, and at 100 % 163 to 200 ns (run decision).
 
 ### Iref range
 
-The thresholds hold within 5 % of Iref at 0.5 and 4 uA at the eleven review corners, but the CMP trip keeps 0.1 V from both edges of its window over the whole range only at tt, fs and fs, 1.32 V, 85 C. At 1.08 V the window's lower edge rises with Iref while the trip does not, and at fast the upper edge falls. `make trip-window` records the margin from 0.5 to 4 uA (doc/runs/trip_window.txt, bank and core extracted), and the datasheet derates Iref per corner from it: 1.5 uA at slow, 2 uA at fast, 1 uA at fs, 1.08 V, -20 C. Three recorded attempts and the cause are in doc/notes/iref-range.md, and the row trip_margin_range stays in signoff/pending.
+The thresholds hold within 5 % of Iref at 0.5 and 4 uA at the eleven review corners, but the CMP trip keeps 0.1 V from both edges of its window over the whole range only at tt, sf, fs and fs, 1.32 V, 85 C. At 1.08 V the window's lower edge rises with Iref while the trip does not, and at fast the upper edge falls. `make trip-window` records the margin from 0.5 to 4 uA (doc/runs/trip_window.txt, four blocks extracted), and the datasheet derates Iref per corner from it: 1.5 uA at slow, 2.5 uA at fast, 1 uA at fs, 1.08 V, -20 C. Three recorded attempts and the cause are in doc/notes/iref-range.md, and the row trip_margin_range stays in signoff/pending.
 
 ### Long records on the model
 
@@ -219,7 +219,7 @@ Each block is drawn by one Magic script (layout/lishyst_bank.tcl, lishyst_convey
 
 The bank holds one NMOS array (dummy, MN0, MN1, MN2, MN3, MN3, MN2, MN1, MN0, dummy, in 2.25/15 fingers and MN3 in 0.75/10) and one PMOS array (dummy, MP2, MP1, MP1, MP2, dummy, in 2/4 fingers), so the ICN and ICP copies share a centroid with the diodes that they copy. The conveyor draws each of its four gain-setting pairs as one array of two units per device between dummies (A B B A): MNd with MNc1 and MNf2 with MNo2 in 1.5/10 units, MPd with MPc2 in 4/4 units and MPf1 with MPo1 in 2/4 units. X stays inside the column of the MNd array, beside the common-gate device and the keep-alive PMOS. In the core the switch pair and the steering pair stand in two columns with each PMOS above its NMOS, and ICN and ICP run on tracks mirrored about CMP. The output block holds the logic in one band and the wake timer's replica devices, at the sizes of the conveyor devices that they stand for, beside the timer's MOS capacitor in another.
 
-In the macro the bank stands on the left, and the conveyor, core and output block are stacked on its right. CMP is one Metal4 wire of 12.2 um from the conveyor into the core's CMP track, and it carries 17.0 fF in the extracted macro. ICN and ICP are mirror images about the CMP track with 116.8 um of top-level metal each. VDD and VSS run on Metal5 straps on both sides of the block column, so every rail of the conveyor, core and output block is fed from both ends. The macro uses Metal1 to Metal5. doc/notes/bank-layout.md, conveyor-layout.md, core-layout.md, output-layout.md and macro-layout.md give the rules that were met on the way.
+In the macro the bank stands on the left, and the conveyor, core and output block are stacked on its right. CMP is one Metal4 wire of 12.2 um from the conveyor into the core's CMP track, and it carries 17.0 fF in the extracted macro. ICN and ICP are mirror images about the CMP track with 116.8 um of top-level metal each. VDD and VSS run on Metal5 straps on both sides of the block column, so every rail of the conveyor, core and output block is fed from both ends. The macro uses Metal1 to Metal5, and its six pins lie on its edge, IN, IREF and PD on the bottom edge (Metal4, Metal2 and Metal2), OUT on the right edge (Metal3), and VDD and VSS as Metal5 bars along the top and bottom edges. The datasheet gives their positions. doc/notes/bank-layout.md, conveyor-layout.md, core-layout.md, output-layout.md and macro-layout.md give the rules that were met on the way.
 
 | lishyst_bank | lishyst_conveyor | lishyst_core | lishyst_output |
 |---|---|---|---|

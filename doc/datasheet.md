@@ -35,8 +35,8 @@ Figures hold at Iref = 1 uA and untrimmed unless the conditions say otherwise. T
 | Ith+ error, 100 (Ith+ - Iref) / Iref | Iref 0.5, 1 and 4 uA | +1.90 % | within 3 % | tt, 4 uA | extracted | CI |
 | Ith- error, 100 (-Ith- - Iref) / Iref | Iref 0.5, 1 and 4 uA | +1.45 % | within 3 % | tt, 0.5 uA | extracted | CI |
 | Ith+ and Ith- error at every review corner | Iref 0.5 and 4 uA | +4.17 %, -4.46 % | within 5 % | fast, 0.5 uA | extracted | CI |
-| Ith+ and Ith- | Iref 1 uA | 1.016 uA, -1.014 uA | | tt | extracted | plots |
-| Ith+ and Ith- | Iref 1 uA | 1.029 uA, -0.984 uA | | fast | extracted | plots |
+| Ith+ and Ith- | Iref 1 uA | 1.016 uA, -1.013 uA | | tt | extracted | plots |
+| Ith+ and Ith- | Iref 1 uA | 1.028 uA, -0.985 uA | | fast | extracted | plots |
 | threshold error, mean +/- 3 sigma of 30 mismatch samples | | 8.63 % (Ith+), 10.68 % (Ith-) | within 12 % | fast, slow | extracted | CI |
 | the same on 200 samples | | 9.06 % (Ith+), 10.98 % (Ith-) | within 12 % | fast, slow | extracted | mismatch |
 | threshold lag of the ramp bench | | 0.28 % of Iref | 0.5 % | tt | extracted | CI |
@@ -74,27 +74,27 @@ Figures hold at Iref = 1 uA and untrimmed unless the conditions say otherwise. T
 | decision | `make decision`, recorded in doc/runs/decision.txt |
 | records | `make records CORNER=tt`, `slow` and `fast`, recorded in doc/runs/records_tt.txt, records_slow.txt and records_fast.txt, on the design before the Iref-range changes |
 
-The locked threshold rows hold at tt only. At the other corners the systematic error grows at the ends of the Iref range: at fast it reaches -4.9 % (Ith-) and +4.2 % (Ith+) at 0.5 uA, and at slow +2.7 % (Ith+) at 3 uA (run plots). Within 1 to 4 uA it stays within 2.9 % at every corner.
+The locked threshold rows hold at tt only. At the other corners the systematic error grows at the ends of the Iref range: at fast it reaches -4.5 % (Ith-) and +4.2 % (Ith+) at 0.5 uA, and at slow +2.4 % (Ith+) at 3 uA (run plots). Within 1 to 4 uA it stays within 2.9 % at every corner.
 
 ## Iref range
 
-The thresholds follow Iref from 0.5 to 4 uA at every corner, within 5 % of Iref at both ends (review rows threshold_range_pos and threshold_range_neg, worst +4.22 % (Ith+) and -4.87 % (Ith-), both at fast and 0.5 uA, run CI). The CMP trip, however, keeps 0.1 V from both edges of its window over the whole range only at tt, fs and fs, 1.32 V, 85 C. At 1.08 V the window's lower edge rises with Iref while the trip does not, and at fast the upper edge falls. Where the margin is under 0.1 V a mismatch draw or a supply step can leave a copy outside its flat range at the decision, so use Iref up to the figure below at each corner (run trip-window, bank and core extracted). Every corner keeps 0.1 V at Iref = 1 uA.
+The thresholds follow Iref from 0.5 to 4 uA at every corner, within 5 % of Iref at both ends (review rows threshold_range_pos and threshold_range_neg, worst +4.17 % (Ith+) and -4.46 % (Ith-), both at fast and 0.5 uA, run CI). The CMP trip, however, keeps 0.1 V from both edges of its window over the whole range only at tt, sf, fs and fs, 1.32 V, 85 C. At 1.08 V the window's lower edge rises with Iref while the trip does not, and at fast the upper edge falls. Where the margin is under 0.1 V a mismatch draw or a supply step can leave a copy outside its flat range at the decision, so use Iref up to the figure below at each corner (run trip-window, four blocks extracted). Every corner keeps 0.1 V at Iref = 1 uA.
 
 | corner | largest Iref with 0.1 V of trip margin | margin at 4 uA |
 |---|---|---|
-| tt, 1.2 V, 27 C | 4 uA | 0.167 V |
+| tt, 1.2 V, 27 C | 4 uA | 0.173 V |
 | slow (ss, 1.08 V, -20 C) | 1.5 uA | 0.031 V |
-| fast (ff, 1.32 V, 85 C) | 2 uA | 0.058 V |
-| sf, 1.2 V, 27 C | 3.5 uA | 0.093 V |
+| fast (ff, 1.32 V, 85 C) | 2.5 uA | 0.064 V |
+| sf, 1.2 V, 27 C | 4 uA | 0.101 V |
 | fs, 1.2 V, 27 C | 4 uA | 0.103 V |
 | fs, 1.08 V, -20 C | 1 uA | 0.023 V |
-| fs, 1.08 V, 85 C | 2.5 uA, and 0.096 V at 0.5 uA | 0.045 V |
-| fs, 1.32 V, 85 C | 4 uA | 0.164 V |
+| fs, 1.08 V, 85 C | 2 uA | 0.045 V |
+| fs, 1.32 V, 85 C | 4 uA | 0.170 V |
 | ss, 1.08 V, 85 C | 2.5 uA | 0.057 V |
-| sf, 1.32 V, 85 C | 1.5 uA | 0.042 V |
-| ff, 1.32 V, 85 C, passives wcs | 2 uA | 0.058 V |
+| sf, 1.32 V, 85 C | 1.5 uA | 0.046 V |
+| ff, 1.32 V, 85 C, passives wcs | 2.5 uA | 0.064 V |
 
-At Iref = 0.5 uA the spread under mismatch also grows: at fast the first 30 mismatch samples reach +12.0 % (Ith+) and -13.1 % (Ith-) at the mean +/- 3 sigma, against 8.2 % and -7.7 % at 1 uA (`signoff sim signoff/lishyst.toml thresholds --corner fast --at iref=5e-7 --samples 30`, bank and core extracted). The Iref grid is 0.5 uA, and the figure is the largest point up to which every point holds 0.1 V. Over the whole temperature and supply range with all process corners, Iref up to 1 uA keeps the margin, except 0.5 uA at fs, 1.08 V, 85 C. doc/notes/iref-range.md gives the cause and the three attempts.
+At Iref = 0.5 uA the spread under mismatch also grows: at fast the first 30 mismatch samples reach +12.5 % (Ith+) and -14.4 % (Ith-) at the mean +/- 3 sigma, against 8.6 % and -8.8 % at 1 uA (`signoff sim signoff/lishyst.toml thresholds --corner fast --at iref=5e-7 --samples 30`, four blocks extracted). The Iref grid is 0.5 uA, and the figure is the largest point up to which every point holds 0.1 V. Over the whole temperature and supply range with all process corners, Iref from 0.5 to 1 uA keeps the margin. doc/notes/iref-range.md gives the cause and the three attempts.
 
 ## Typical curves
 
@@ -106,7 +106,7 @@ Both thresholds track Iref from 0.5 to 4 uA.
 
 ![threshold error against Iref](plots/thresholds.png)
 
-Over 30 fixed-seed mismatch samples at tt, the threshold error reaches 7.7 % (Ith+) and 9.5 % (Ith-) at the mean plus 3 sigma (run plots).
+Over 30 fixed-seed mismatch samples at tt, the threshold error reaches 7.9 % (Ith+) and 10.1 % (Ith-) at the mean plus 3 sigma (run plots).
 
 ![mismatch spread](plots/mismatch.png)
 
@@ -118,7 +118,7 @@ The step from -2 to +2 uA and back, on the transistors and on the model at tt, i
 
 ![step response](plots/step.png)
 
-From rest at zero input, with OUT in the other state, the decision time falls with the overdrive beyond the threshold, because CMP charges with the net current of the input and the copy. At 10 % overdrive it takes 702 ns rising and 811 ns falling at tt, and at most 852 ns over the review corners (review row decision_time, run CI). At 5 % it takes up to 1.48 us and at 100 % 161 to 204 ns (run decision).
+From rest at zero input, with OUT in the other state, the decision time falls with the overdrive beyond the threshold, because CMP charges with the net current of the input and the copy. At 10 % overdrive it takes 677 ns rising and 784 ns falling at tt, and at most 837 ns over the review corners (review row decision_time, run CI). At 5 % it takes up to 1.42 us and at 100 % 163 to 200 ns (run decision).
 
 ![decision time against overdrive](plots/decision.png)
 
@@ -205,26 +205,26 @@ The bank holds the reference diode, the two threshold copies and their cascodes 
 
 **Power-down timing.** Raise PD to power down, and OUT is forced low. On release, OUT is held low while an internal timer runs (0.82 us at fast to 1.28 us at slow at Iref = 1 uA, the model bench's hold parameter in run CI; see the table below for other Iref), and then follows the input. A PD pulse of 100 ns is enough to reset the timer (CI, review configuration). Allow 2 us after release before you rely on OUT.
 
-**Wake-up against Iref.** The hold and the first decision both run on copies of Iref, so the wake-up time follows 1/Iref. Release to OUT rising at 1.2 Iref, and the hold (release to the end of the timer), with the four blocks extracted (run wake-iref):
+**Wake-up against Iref.** The hold and the first decision both run on copies of Iref, so the wake-up time follows 1/Iref. Release to OUT rising at 1.2 Iref, and the hold (release to the end of the timer), with the four blocks extracted (run wake-iref; the 1 uA row from run CI):
 
 | Iref | hold, tt / slow / fast | release to OUT rising at 1.2 Iref, tt / slow / fast | highest OUT at 0.8 Iref |
 |---|---|---|---|
-| 0.5 uA | 1.72 / 2.14 / 1.21 us | 2.33 / 2.74 / 1.82 us | 0.010 % of VDD |
-| 1 uA | 1.09 / 1.30 / 0.86 us | 1.52 / 1.67 / 1.29 us | 0.010 % of VDD |
-| 4 uA | 0.47 / 0.53 / 0.43 us | 0.63 / 0.67 / 0.61 us | 0.010 % of VDD |
+| 0.5 uA | 1.79 / 2.21 / 1.24 us | 2.36 / 2.78 / 1.82 us | 0.109 % of VDD |
+| 1 uA | 1.13 / 1.34 / 0.89 us | 1.53 / 1.69 / 1.28 us | 0.110 % of VDD |
+| 4 uA | 0.48 / 0.55 / 0.44 us | 0.64 / 0.68 / 0.61 us | 0.110 % of VDD |
 
 At Iref = 0.5 uA the 2 us that holds at 1 uA is passed at tt and slow, so allow 3 us there.
 
 **Power-up.** Hold PD high while VDD and the reference ramp up, and release it once both have settled. With VDD and Iref ramped from zero in 10 us and PD released 5 us later, OUT stays low at 0.8 Iref and rises once at 1.2 Iref at every review corner (review rows powerup_hold_ramp, powerup_hold_release, powerup_rise_time and powerup_rise_once: OUT at most 0.109 % of VDD at 0.8 Iref, and one rise within 1.66 us at 1.2 Iref, run CI). With PD low through the ramp this does not hold: OUT comes up high at 0.8 Iref at tt and fast and stays there (run powerup-pd-low), because the reference ramps with the supply and a fixed input lies above the momentary Iref, so the slicer rightly decides high and its hysteresis keeps it there. The macro has no power-on reset of its own; PD is its reset (doc/notes/power-up.md).
 
-**Sampling OUT.** OUT is asynchronous, and its delay grows as the input's overdrive beyond the threshold shrinks, because CMP charges with the net current (t = Cp dV / di). For a step to +/-2 Iref OUT settles within 300 ns. Near the thresholds it takes longer, about 0.8 us at 10 % overdrive and 1.5 us at 5 %, so leave enough time between the input edge and the sampling clock for the smallest overdrive you need (see the decision time plot and the long records). The verified load is the D input of one sg13g2_dfrbp_1.
+**Sampling OUT.** OUT is asynchronous, and its delay grows as the input's overdrive beyond the threshold shrinks, because CMP charges with the net current (t = Cp dV / di). For a step to +/-2 Iref OUT settles within 300 ns. Near the thresholds it takes longer, about 0.8 us at 10 % overdrive and 1.4 us at 5 %, so leave enough time between the input edge and the sampling clock for the smallest overdrive you need (see the decision time plot and the long records). The verified load is the D input of one sg13g2_dfrbp_1.
 
 ## Known limits
 
 - The locked stretch rows are missed: the step takes up to 254 ns against 150 ns (258 ns on the macro extracted whole), and the mismatch error reaches 8.6 % and 10.7 % against 6 % (run CI), and MISMATCH200 on 200 samples (run mismatch).
 - The project's own step aim of 250 ns is missed at fast and at several crossings, up to 285 ns (run crossings).
 - Recovery from a 6 uA overload to the opposite 2 uA takes up to 319 ns at the hot 1.08 V and 1.32 V crossings, against 300 ns (run CI). IN stays within 0.16 to 0.60 V.
-- Iref is derated at several corners, down to 1 uA at fs, 1.08 V, -20 C, and at 0.5 uA the threshold spread under mismatch reaches 13 % at fast (see "Iref range").
-- At Iref = 0.5 uA the wake-up takes up to 2.74 us (slow).
+- Iref is derated at several corners, down to 1 uA at fs, 1.08 V, -20 C, and at 0.5 uA the threshold spread under mismatch reaches 14 % at fast (see "Iref range").
+- At Iref = 0.5 uA the wake-up takes up to 2.78 us (slow).
 - A power-up with PD low can leave OUT high at 0.8 Iref; hold PD high through the supply ramp.
 - The long records were made on the design before the Iref-range changes, the switch sizes, the overload fix and the drawn conveyor and output block, and were not run again.
