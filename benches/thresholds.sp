@@ -17,8 +17,8 @@
 .param t7 = {t6 + slow}
 .param t8 = {t7 + fast}
 .param t9 = {t8 + 2u}
+.csparam start = {t1}
 .csparam stop = {t9}
-.csparam lowest = {-2 * iref}
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -28,8 +28,11 @@ Rpd pdsrc pd 1k
 Iref vdd iref {iref}
 
 * input ramp, -2 Iref up to +2 Iref and back, slow within 15 % of each threshold
+* The ramp starts from the zero-input operating point, where OUT can rest either way, falls to -2 Iref
+* within 0.2 us and is recorded from t1, once OUT has settled low. An operating point solved at -2 Iref
+* failed at several mismatch samples at fast.
 Vret ret 0 0.3
-Iin ret src dc 0 PWL(0 {-2*iref} {t1} {-2*iref} {t2} {0.85*iref} {t3} {1.15*iref} {t4} {2*iref}
+Iin ret src dc 0 PWL(0 0 0.2u {-2*iref} {t1} {-2*iref} {t2} {0.85*iref} {t3} {1.15*iref} {t4} {2*iref}
 + {t5} {2*iref} {t6} {-0.85*iref} {t7} {-1.15*iref} {t8} {-2*iref} {t9} {-2*iref})
 Rsrc src ret 10meg
 Csrc src ret 1p
@@ -56,15 +59,13 @@ let vx = v(in)
 alter Vret dc = vx
 echo "in_zero_v = $&vx"
 
-* start the ramp from the low state
+* run the ramp from the low state
 * A large step into the regeneration can leave Newton with no way back (timestep too small),
 * so the truncation tolerance is tightened to shorten the steps as CMP starts to move. At 0.1 the ramp at
 * fs, 1.08 V, -20 C and 4 uA still stopped at a flip once the four blocks were extracted, and 0.05 moves no
-* threshold by more than 0.002 % of Iref.
-* The 100 GOhm shunt on every node (10 pA at 1 V) lets the operating point at -2 Iref converge. It failed
-* at one fast sample of 200 without a shunt, and at four with 1 TOhm once the four blocks were extracted.
-alter Iin dc = $&lowest
-option trtol=0.05 rshunt=1e11
-tran 0.5u $&stop
+* threshold by more than 0.002 % of Iref. The 1 TOhm shunt on every node (1 pA at 1 V) is kept from the
+* earlier operating point at -2 Iref.
+option trtol=0.05 rshunt=1e12
+tran 0.5u $&stop $&start
 wrdata thresholds.dat v(vdd) v(out) i(Vsense)
 .endc
