@@ -23,8 +23,9 @@
 * supplies
 Vdd vdd 0 {vdd}
 Vflop vflop 0 {vdd}
-Vpd pdsrc 0 0
-Rpd pdsrc pd 1k
+* PD is held by the source itself, because through 1 kOhm ngspice stopped at flips of the ramp with
+* a timestep too small and named pd as the trouble node. PD never moves in this bench.
+Vpd pd 0 0
 Iref vdd iref {iref}
 
 * input ramp, -2 Iref up to +2 Iref and back, slow within 15 % of each threshold

@@ -19,3 +19,6 @@ In power-down the nodes between each PD cut-off and the mirror device that it cu
 With the four blocks extracted, two runs stopped where the slicer flips, and ngspice named the node pd each time. The DC sweep of ramp_lag at tt and Iref = 0.5 uA failed at the point just past Ith- on the down sweep, after gmin stepping, source stepping and the transient fallback had all failed. The thresholds ramp at fs, 1.08 V, -20 C and 4 uA stopped at 309.7 us with a timestep of 6e-19 s (`signoff run` of the slicer and review configurations on the merged macro). Neither had failed with the conveyor and output block on their schematics, and both are numerical. The ramp_lag sweeps now run with gmin at 1e-10 S, which moves no DC threshold by more than 0.01 nA at tt, slow and fast, and the thresholds ramp runs with trtol at 0.05 instead of 0.1, which moves no threshold by more than 0.002 % of Iref at tt, slow and fast and costs no run time. Both runs then complete (build/signoff runs of the two benches at those points).
 
 The 200-sample mismatch run at fast then stopped on the operating point at -2 Iref at four samples (74, 102, 119 and 152), after every fallback and with the same trouble node. A shunt of 100 GOhm in place of 1 TOhm let those four through but stopped two others (22 and 105), and 10 GOhm with a nodeset on OUT still stopped sample 152, so the shunt only moved the failures about. The thresholds deck therefore no longer solves an operating point at -2 Iref. The ramp starts from the zero-input operating point, which converged at every sample, falls to -2 Iref within 0.2 us, and the waveform is recorded from 2 us, once OUT has settled low (at zero input OUT rests high at fast). All six samples then finish the ramp and give both thresholds (each sample's own deck run again), and the nominal thresholds at tt, slow and fast and at fs, 1.08 V, -20 C and 4 uA agree with the earlier deck within 0.0001 % of Iref.
+
+With that start the nominal ramp at slow and 4 uA stopped at a flip at 301 us, with a timestep of 6e-19 s, and ngspice again named pd. In every failure of this section pd was the node named, and pd is the one node that the benches drive through 1 kOhm without ever moving it here. With PD tied to its 0 V source the run completes and reads the same thresholds within 0.001 % of Iref (a copy of the deck with pd tied, and one with vntol at 10 uV, which also completes). The thresholds deck now ties PD to its source, since PD never moves in it.
+
