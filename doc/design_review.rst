@@ -36,7 +36,7 @@ The plan was reviewed before design work by reading it against the specification
      - The mismatch budget does not close at 1.25 % a stage.
      - serious
      - NMOS mirror units of 3/10 (30 um2) in the conveyor and 4.5/15 (68 um2) in the bank, PMOS units of 4/4 and 8/4. Copies are repeated instances.
-     - threshold_mismatch rows, 30 samples at tt, slow and fast (8.19 % for Ith+ at fast, 10.33 % for Ith- at slow), and the review rows at sf and fs.
+     - threshold_mismatch rows, 30 samples at tt, slow and fast (8.63 % for Ith+ at fast, 10.68 % for Ith- at slow), and the review rows at sf and fs.
    * - F6
      - The step budget misses a node and most of the CMP swing. The first cut took 453 ns at tt.
      - serious
@@ -46,7 +46,7 @@ The plan was reviewed before design work by reading it against the specification
      - Power-down counts bias-gated devices as off, and the steering branch of the first cut had no cut-off (127 nA at fast).
      - serious
      - A PD cut-off in every branch, logic that is off in power-down at 0.13 um NMOS and 0.3 um PMOS, and HOLD low in power-down so that the clamps lift CMP and ICN and no core gate stays on across the supply.
-     - supply_powerdown at every corner. 19.4 nA at fast, under the 50 nA limit and the 35 nA aim.
+     - supply_powerdown at every corner. 19.2 nA at fast, under the 50 nA limit and the 35 nA aim.
    * - F8
      - The copies of MNd draw supply current in power-down.
      - serious
@@ -56,12 +56,12 @@ The plan was reviewed before design work by reading it against the specification
      - The conveyor's negative path settles after HOLD falls.
      - serious
      - HOLD is timed by a replica of the negative path at 0.225 Iref with the conveyor's gate areas. At 0.8 uA the real path carries 0.5 to 0.6 Iref, so the replica settles later than it.
-     - wake_hold at every corner, 0.010 % of VDD at worst.
+     - wake_hold at every corner, 0.110 % of VDD at worst.
    * - F10
      - A short power-down leaves the wake timer partly charged.
      - serious
      - PD discharges the timer capacitor through its own switch and parks every replica node.
-     - Review row wake_after_short_powerdown (100 ns PD pulse); make target ``wake-pulse``. OUT peaks at 0.010 % of VDD.
+     - Review row wake_after_short_powerdown (100 ns PD pulse); make target ``wake-pulse``. OUT peaks at 0.110 % of VDD.
    * - F11
      - Negative input in power-down drives X below VSS.
      - serious (reliability)
@@ -96,7 +96,7 @@ The plan was reviewed before design work by reading it against the specification
      - The locked mismatch rows ran at tt only, and slow read 9.0 % ungated. With samples at every corner, the moved copies read 12.00 % for Ith- at slow.
      - serious
      - The lock was copied again, so both rows draw 30 samples at tt, slow and fast. The bank's NMOS units grew to 4.5/15 and the cascode MNc1C fell to 8 um, which centres the two thresholds at slow (doc/notes/threshold-mismatch.md).
-     - threshold_mismatch_pos and threshold_mismatch_neg at tt, slow and fast. 8.19 % (Ith+) and 10.33 % (Ith-); on 200 samples see F29.
+     - threshold_mismatch_pos and threshold_mismatch_neg at tt, slow and fast. 8.63 % (Ith+) and 10.68 % (Ith-); on 200 samples see F29.
    * - F15
      - The CMP trip sat 0.092 V inside its window at fs, 1.08 V, -20 C and fs, 1.32 V, 85 C, and 0.080 V at fs, 1.08 V, 85 C.
      - minor
@@ -136,7 +136,7 @@ The plan was reviewed before design work by reading it against the specification
      - Release to OUT rising at Iref = 0.5 uA took 2.22 us at slow with 1.2 uA at IN, while the datasheet promised 2 us over the whole Iref range.
      - serious
      - The hold stays proportional to 1/Iref, because the timer must not end before the real negative path conducts at 0.8 Iref, and that path runs on copies of Iref (doc/notes/wake-timer.md). The datasheet gives the wake-up time against Iref.
-     - make wake-iref (doc/runs/wake_iref.txt): at 0.5 uA release to OUT rising at 1.2 Iref takes 2.33, 2.74 and 1.82 us at tt, slow and fast, and at 4 uA 0.63, 0.67 and 0.61 us; OUT stays under 0.010 % of VDD at 0.8 Iref at both ends.
+     - make wake-iref (doc/runs/wake_iref.txt): at 0.5 uA release to OUT rising at 1.2 Iref takes 2.36, 2.78 and 1.82 us at tt, slow and fast, and at 4 uA 0.64, 0.68 and 0.61 us; OUT stays under 0.111 % of VDD at 0.8 Iref at both ends.
    * - F23
      - The VDD current at the signal's levels was not reported: 13.1 to 13.4 uA at -2 Iref, of which 2 uA is the input, while the datasheet said "under 10 uA".
      - serious
@@ -166,7 +166,7 @@ The plan was reviewed before design work by reading it against the specification
      - The locked mismatch rows draw 30 fixed samples, and the Ith- margin at slow rested on which 30 they were. CI's set reads 9.96 % at slow, and the five following sets of 30 of the same 200 samples read 9.19 to 13.16 %.
      - serious
      - ``make mismatch`` runs the thresholds bench on 200 samples at slow and fast and records the mean, sigma and mean +/- 3 sigma of both thresholds, failing on a missing or garbled sample. A variance budget with mismatch on one device group at a time puts 46 % of the Ith- variance at slow in the negative fold (MNf2, MNo2). Four attempts on the fold and the conveyor's NMOS copy were dropped, because each slowed the step at fast or still read over 9 % for Ith- at slow on CI's 30 samples, so the design is unchanged and the 9 % aim is missed (doc/notes/threshold-mismatch.md).
-     - ``make mismatch``, doc/runs/mismatch.txt, on the design as built: mean +/- 3 sigma of Ith- 10.98 % at slow (mean 1.39 %, sigma 3.20 %) and -9.17 % at fast (mean -1.56 %, sigma 2.54 %), and of Ith+ 8.51 % at slow and 9.06 % at fast; missed, pending. Before the switch sizes of F16 and the overload fix of F27 the same run read 10.77 % and -9.41 % for Ith- and 8.55 % and 8.85 % for Ith+.
+     - ``make mismatch``, doc/runs/mismatch.txt, on the design as built with the four blocks extracted: mean +/- 3 sigma of Ith- 9.94 % at slow (mean 1.45 %, sigma 2.83 %) and -8.12 % at fast (mean -1.30 %, sigma 2.28 %), and of Ith+ 8.56 % at slow and 9.23 % at fast; missed, pending. With the bank and core extracted and the conveyor and output block from their schematics the same run read 10.98 % and -9.17 % for Ith- and 8.51 % and 9.06 % for Ith+.
    * - F30
      - With PD low while VDD and the reference ramp from zero in 10 us, OUT came up high at fast with 0.8 uA at IN and stayed there.
      - serious

@@ -21,7 +21,7 @@ The first run makes a Python environment in build/venv from the first python3 on
 
 CI runs `bash .ci/run`, which installs make, python3 and python3-venv from Debian, stops with a message if ngspice, Magic, Icarus, Yosys, `signoff` or the PDK is missing, and then calls `make test`. The whole run on a clean clone of commit d65a743 took 773 s on 8 cores (doc/runs/setup.txt). The 30 mismatch samples at five corners take most of it, and the model bench about 2 minutes at each corner where it runs.
 
-While you design, run one bench at one corner, for example `signoff sim signoff/lishyst.toml step --corner tt` after `make layout`. The review runs are make targets (`make review-runs`, or `trip-window`, `powerdown-input`, `wake-pulse` and `wake-strong` alone, and `wake-iref` and `powerup-pd-low`), and their output is written to doc/runs/, failures too. The first line of each record names the command and the netlists that it simulated. The records of doc/runs other than records_*.txt and setup.txt describe the design as built, with the four blocks extracted: trip_window, powerdown_input, wake_pulse, wake_strong, wake_iref, powerup_pd_low and decision were made on commit 86e2e18, and crossings, plots and mismatch on commit 76bedbd, which changed only the node shunt of the thresholds bench, a bench that the earlier records do not run; later commits changed documents only. `make trip-window` runs the trip window at Iref 0.5 to 4 uA in steps of 0.5 uA at the eleven review corners, the source of the datasheet's Iref derating. `make mismatch` runs the thresholds bench on 200 mismatch samples at slow and fast and records the mean, sigma and mean +/- 3 sigma of both threshold errors in doc/runs/mismatch.txt, in about 35 minutes on 2 cores (`make mismatch JOBS=2`) or 9 minutes on 8, and outside CI. `make decision` runs the decision bench from rest at 5 to 200 % overdrive, both signs, at tt, slow and fast, records it in doc/runs/decision.txt and draws doc/plots/decision.png. `make crossings` runs the short benches once at the 15 crossings of supply, temperature, process and passives in benches/crossings.toml and records the output in doc/runs/crossings.txt, failures too. It takes about 4 minutes on 8 cores and is not part of CI.
+While you design, run one bench at one corner, for example `signoff sim signoff/lishyst.toml step --corner tt` after `make layout`. The review runs are make targets (`make review-runs`, or `trip-window`, `powerdown-input`, `wake-pulse` and `wake-strong` alone, and `wake-iref` and `powerup-pd-low`), and their output is written to doc/runs/, failures too. The first line of each record names the command and the netlists that it simulated. The records of doc/runs other than records_*.txt and setup.txt describe the design as built, with the four blocks extracted: trip_window, powerdown_input, wake_pulse, wake_strong, wake_iref, powerup_pd_low and decision were made on commit 86e2e18, and crossings, plots and mismatch on commit 45ef0d8. The commits between them changed the thresholds bench, which the earlier records do not run, the tool checks of CI and documents, and later commits changed documents only. `make trip-window` runs the trip window at Iref 0.5 to 4 uA in steps of 0.5 uA at the eleven review corners, the source of the datasheet's Iref derating. `make mismatch` runs the thresholds bench on 200 mismatch samples at slow and fast and records the mean, sigma and mean +/- 3 sigma of both threshold errors in doc/runs/mismatch.txt, in about 35 minutes on 2 cores (`make mismatch JOBS=2`) or 11 minutes on 8, and outside CI. `make decision` runs the decision bench from rest at 5 to 200 % overdrive, both signs, at tt, slow and fast, records it in doc/runs/decision.txt and draws doc/plots/decision.png. `make crossings` runs the short benches once at the 15 crossings of supply, temperature, process and passives in benches/crossings.toml and records the output in doc/runs/crossings.txt, failures too. It takes about 4 minutes on 8 cores and is not part of CI.
 
 `make records` runs the long records on the model at tt (`make records CORNER=slow` at another corner, `make records-corners` at all three) and records the output in doc/runs/records_CORNER.txt, failures too. It then redraws doc/plots/ber.png from every record with `make ber-plot`. A corner takes about 42 minutes on 3 cores with the three corners run at once on 8 cores, of which the model and noise benches take 1.5 minutes and the Icarus runs the rest, and it is not part of CI.
 
@@ -178,7 +178,7 @@ Two of the project's own aims for margin are recorded here. Power-down is within
 
 Each step splits into the lag of X, CMP's travel from its resting level to the trip, and the buffer and output. With the bank and core extracted and the conveyor and output block from their schematics, CMP's travel took 67 to 73 % of the step at tt, slow and fast, X's lag 19 to 25 % and the buffer and output 6 to 10 % (doc/notes/step-response.md). CMP rests within 0.09 V of a rail, where the copies and the conveyor's output cascodes are in triode and load it with 286 to 338 fF, against about 80 fF at the trip. Three recorded attempts at the 150 ns stretch rows (the switch pair at half width, the NC-gated clamp moved to ICN, a higher conveyor Iq) took the step to between 184 and 248 ns, but each cost a review row, the trip margin or the supply at fast, and were dropped. The kept change halves the NMOS switch and the PMOS steering device, and with the wider PMOS cascodes of the overload fix it gave 250.9/249.5 ns at fast. With the four blocks extracted the step reads 248.1/254.0 ns at fast (run CI).
 
-The threshold spread was also run on 200 samples at slow and fast (run mismatch), since the 30 samples of the locked rows estimate sigma to about 13 %. On 200 samples Ith- reads a mean of 1.39 % and a sigma of 3.20 % at slow, so 10.98 % at the mean plus 3 sigma, and -9.17 % at fast at the mean minus 3 sigma, while Ith+ reads 8.51 % at slow and 9.06 % at fast. CI's 30 samples are the first 30 of these. The locked 12 % holds with 1.0 % to spare, but the 9 % aim of the design review (F29) is missed at both corners. A variance budget with mismatch on one device group at a time puts almost half of the Ith- variance at slow in the conveyor's negative fold (MNf2, MNo2) and most of the Ith+ variance in the conveyor's NMOS copy (MNd, MNc1) (doc/notes/threshold-mismatch.md). Four recorded attempts on those groups (fold degeneration at two sizes, a four-times larger NMOS copy, degeneration with wider cascodes) either slowed the step at fast past its margin or left Ith- at slow above 9 %, so the design is unchanged there, and F29 and the stretch rows stay in signoff/pending.
+The threshold spread was also run on 200 samples at slow and fast (run mismatch), since the 30 samples of the locked rows estimate sigma to about 13 %. On 200 samples with the four blocks extracted Ith- reads a mean of 1.45 % and a sigma of 2.83 % at slow, so 9.94 % at the mean plus 3 sigma, and -8.12 % at fast at the mean minus 3 sigma, while Ith+ reads 8.56 % at slow and 9.23 % at fast. CI's 30 samples are the first 30 of these. The locked 12 % holds with 2.1 % to spare, but the 9 % aim of the design review (F29) is missed by Ith- at slow and Ith+ at fast. A variance budget with mismatch on one device group at a time puts almost half of the Ith- variance at slow in the conveyor's negative fold (MNf2, MNo2) and most of the Ith+ variance in the conveyor's NMOS copy (MNd, MNc1) (doc/notes/threshold-mismatch.md). Four recorded attempts on those groups (fold degeneration at two sizes, a four-times larger NMOS copy, degeneration with wider cascodes) either slowed the step at fast past its margin or left Ith- at slow above 9 %, so the design is unchanged there, and F29 and the stretch rows stay in signoff/pending.
 
 A strong input near the transmitter can reach three times the pattern's amplitude. The review rows hold IN within -0.3 to 0.7 V at 6 uA of either sign and time the recovery from 6 uA to the opposite 2 uA at every review corner. The cascodes of MPd and its copy MPc2 went from 4/1 to 8/0.5, so that the negative path delivers 6 uA with Mcn in saturation, and a keep-alive PMOS from MPd's gate into X holds that path on under a positive overload (doc/notes/overload.md). IN now stays between 0.163 V (fast) and 0.603 V (ss, 1.08 V, 85 C), against -0.432 V at slow before, and recovery takes 258 and 275 ns at tt. It misses 300 ns at four of 22 points, all at the hot 1.08 V and 1.32 V crossings where the plain step is slowest, up to 318.5 ns (run CI, four blocks extracted), and the two rows stay in signoff/pending.
 

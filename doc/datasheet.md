@@ -1,6 +1,6 @@
 # lishyst current-comparator data slicer
 
-lishyst slices the baseband current of a duty-cycled wake-up radio into a logic level. It compares a bidirectional input current with two thresholds, +Iref and -Iref, which only the reference current sets. OUT goes high when the input rises above +Iref and low when it falls below -Iref, and in between it keeps its state. The macro is built on IHP SG13G2 with sg13_lv MOS devices only, runs from 1.08 to 1.32 V and draws under 12 uA: 9.45 uA at 1.2 V and zero input, and at most 11.2 uA of its own at any corner and input level (the input's own current aside). Between listen windows you power it down, and it wakes with OUT held low.
+lishyst slices the baseband current of a duty-cycled wake-up radio into a logic level. It compares a bidirectional input current with two thresholds, +Iref and -Iref, which only the reference current sets. OUT goes high when the input rises above +Iref and low when it falls below -Iref, and in between it keeps its state. The macro is built on IHP SG13G2 with sg13_lv MOS devices only, runs from 1.08 to 1.32 V and draws under 12 uA: 9.21 uA at 1.2 V and zero input, and at most 11.1 uA of its own at any corner and input level (the input's own current aside). Between listen windows you power it down, and it wakes with OUT held low.
 
 The input current enters a class-AB current conveyor, which holds IN at low impedance and delivers the same current into a high-impedance comparison node (CMP). A bank of cascoded mirrors copies Iref twice. A switch pair driven by the output passes the NMOS copy into CMP while OUT is low and the PMOS copy while OUT is high, so the loop regenerates and the two copies of Iref set the thresholds. A follower buffer and two inverters drive OUT. The technique follows Chong and Smith, "A CMOS current comparator with well-controlled hysteresis".
 
@@ -38,7 +38,7 @@ Figures hold at Iref = 1 uA and untrimmed unless the conditions say otherwise. T
 | Ith+ and Ith- | Iref 1 uA | 1.016 uA, -1.013 uA | | tt | extracted | plots |
 | Ith+ and Ith- | Iref 1 uA | 1.028 uA, -0.985 uA | | fast | extracted | plots |
 | threshold error, mean +/- 3 sigma of 30 mismatch samples | | 8.63 % (Ith+), 10.68 % (Ith-) | within 12 % | fast, slow | extracted | CI |
-| the same on 200 samples | | 9.06 % (Ith+), 10.98 % (Ith-) | within 12 % | fast, slow | extracted | mismatch |
+| the same on 200 samples | | 9.23 % (Ith+), 9.94 % (Ith-) | within 12 % | fast, slow | extracted | mismatch |
 | threshold lag of the ramp bench | | 0.28 % of Iref | 0.5 % | tt | extracted | CI |
 | step -2 to +2 uA, input edge to OUT at VDD/2 | | 237 ns typ, 248 ns max | 300 ns | tt, fast | extracted | CI |
 | the same on the macro extracted whole | | 245 ns typ, 258 ns max | 300 ns | tt, fast | macro | CI |
@@ -221,7 +221,7 @@ At Iref = 0.5 uA the 2 us that holds at 1 uA is passed at tt and slow, so allow 
 
 ## Known limits
 
-- The locked stretch rows are missed: the step takes up to 254 ns against 150 ns (258 ns on the macro extracted whole), and the mismatch error reaches 8.6 % and 10.7 % against 6 % (run CI), and MISMATCH200 on 200 samples (run mismatch).
+- The locked stretch rows are missed: the step takes up to 254 ns against 150 ns (258 ns on the macro extracted whole), and the mismatch error reaches 8.6 % and 10.7 % against 6 % (run CI), and 9.2 % and 9.9 % on 200 samples (run mismatch).
 - The project's own step aim of 250 ns is missed at fast and at several crossings, up to 285 ns (run crossings).
 - Recovery from a 6 uA overload to the opposite 2 uA takes up to 319 ns at the hot 1.08 V and 1.32 V crossings, against 300 ns (run CI). IN stays within 0.16 to 0.60 V.
 - Iref is derated at several corners, down to 1 uA at fs, 1.08 V, -20 C, and at 0.5 uA the threshold spread under mismatch reaches 14 % at fast (see "Iref range").
