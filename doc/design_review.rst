@@ -71,7 +71,7 @@ The plan was reviewed before design work by reading it against the specification
      - The mismatch run takes longer than planned.
      - minor
      - Ramps are slow only within 15 % of each threshold. One thresholds run takes about 7 s at 1 uA.
-     - The README records the time of the whole CI run (about 13 minutes on 8 cores).
+     - The README records the time of the whole CI run (about 19 minutes on 8 cores).
    * - F13
      - The conveyor's port list lacks its cascode biases.
      - minor
