@@ -66,7 +66,8 @@ XMNo2X s2 PDB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.
 XMNo2C CMP NC o2s VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * keep-alive from dd into X, in its own well
-* Placed last, so that the devices above keep their mismatch draws.
+* Placed last, so that the devices above keep their mismatch draws in schematic runs. The extracted cell
+* draws in its own device order.
 * With Mcn cut off by a positive overload, dd floated up to the cascode's source and took 50 ns to come back.
 * This device holds MPd near its +2 uA current instead, and returns that current to X, so both copies see it.
 * Gated from VB, because from Y it carried enough at fast and 0.5 uA to move both thresholds by 1.1 % of Iref.

@@ -21,7 +21,7 @@ The first run makes a Python environment in build/venv from the first python3 on
 
 CI runs `bash .ci/run`, which installs make, python3 and python3-venv from Debian, stops with a message if ngspice, Magic, Icarus, Yosys, `signoff` or the PDK is missing, and then calls `make test`. The whole run on a clean clone of commit 5db0d4b, which holds the design as built, took 1119 s on 8 cores, and on commit d65a743, before the overload, decision, conveyor, output and macro checks, 773 s (doc/runs/setup.txt). The 30 mismatch samples at five corners take most of it, and the model bench about 2 minutes at each corner where it runs.
 
-While you design, run one bench at one corner, for example `signoff sim signoff/lishyst.toml step --corner tt` after `make layout`. The review runs are make targets (`make review-runs`, or `trip-window`, `powerdown-input`, `wake-pulse` and `wake-strong` alone, and `wake-iref` and `powerup-pd-low`), and their output is written to doc/runs/, failures too. The first line of each record names the command and the netlists that it simulated. The records of doc/runs other than records_*.txt and setup.txt describe the design as built, with the four blocks extracted: trip_window, powerdown_input, wake_pulse, wake_strong, wake_iref, powerup_pd_low and decision were made on commit 86e2e18, and crossings, plots and mismatch on commit 45ef0d8. The commits between them changed the thresholds bench, which the earlier records do not run, the tool checks of CI and documents, and later commits changed documents only. `make trip-window` runs the trip window at Iref 0.5 to 4 uA in steps of 0.5 uA at the eleven review corners, the source of the datasheet's Iref derating. `make mismatch` runs the thresholds bench on 200 mismatch samples at slow and fast and records the mean, sigma and mean +/- 3 sigma of both threshold errors in doc/runs/mismatch.txt, in about 35 minutes on 2 cores (`make mismatch JOBS=2`) or 11 minutes on 8, and outside CI. `make decision` runs the decision bench from rest at 5 to 200 % overdrive, both signs, at tt, slow and fast, records it in doc/runs/decision.txt and draws doc/plots/decision.png. `make crossings` runs the short benches once at the 15 crossings of supply, temperature, process and passives in benches/crossings.toml and records the output in doc/runs/crossings.txt, failures too. It takes about 4 minutes on 8 cores and is not part of CI.
+While you design, run one bench at one corner, for example `signoff sim signoff/lishyst.toml step --corner tt` after `make layout`. The review runs are make targets (`make review-runs`, or `trip-window`, `powerdown-input`, `wake-pulse` and `wake-strong` alone, and `wake-iref` and `powerup-pd-low`), and their output is written to doc/runs/, failures too. The first line of each record names the command and the netlists that it simulated. The records of doc/runs other than records_*.txt and setup.txt describe the design as built, with the four blocks extracted: trip_window, powerdown_input, wake_pulse, wake_strong, wake_iref, powerup_pd_low and decision were made on commit 86e2e18, and crossings, plots and mismatch on commit 45ef0d8. The commits between them changed the thresholds bench, which the earlier records do not run, the tool checks of CI and documents, and later commits changed documents and one comment of the conveyor's netlist, no device. `make trip-window` runs the trip window at Iref 0.5 to 4 uA in steps of 0.5 uA at the eleven review corners, the source of the datasheet's Iref derating. `make mismatch` runs the thresholds bench on 200 mismatch samples at slow and fast and records the mean, sigma and mean +/- 3 sigma of both threshold errors in doc/runs/mismatch.txt, in about 35 minutes on 2 cores (`make mismatch JOBS=2`) or 11 minutes on 8, and outside CI. `make decision` runs the decision bench from rest at 5 to 200 % overdrive, both signs, at tt, slow and fast, records it in doc/runs/decision.txt and draws doc/plots/decision.png. `make crossings` runs the short benches once at the 15 crossings of supply, temperature, process and passives in benches/crossings.toml and records the output in doc/runs/crossings.txt, failures too. It takes about 4 minutes on 8 cores and is not part of CI.
 
 `make records` runs the long records on the model at tt (`make records CORNER=slow` at another corner, `make records-corners` at all three) and records the output in doc/runs/records_CORNER.txt, failures too. It then redraws doc/plots/ber.png from every record with `make ber-plot`. A corner takes about 42 minutes on 3 cores with the three corners run at once on 8 cores, of which the model and noise benches take 1.5 minutes and the Icarus runs the rest, and it is not part of CI.
 
