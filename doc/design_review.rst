@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the specification, the locked limits, the seed paper (Chong and Smith, "A CMOS current comparator with well-controlled hysteresis", sections "Basic principle" and "Silicon implementation") and the kit's model cards. A second review of the plan added R1 to R3, a review of the first cut added F14 to F19, the drawn bank and core added F20, and their review added F21 to F30; F27 is partly fixed, F28 and F29 are not fixed yet, and all three stand in signoff/pending. The table keeps each finding with its failing case, the fix and the run that covers it. Every figure comes from the CI run of the design as built, with the four blocks extracted (``bash .ci/run`` on a clean clone, which calls ``make test`` and so ``signoff run`` of every configuration), unless the row names another run; those runs are the make targets recorded in doc/runs/ on the same design.
+The plan was reviewed before design work by reading it against the specification, the locked limits, the seed paper (Chong and Smith, "A CMOS current comparator with well-controlled hysteresis", sections "Basic principle" and "Silicon implementation") and the kit's model cards. A second review of the plan added R1 to R3, a review of the first cut added F14 to F19, the drawn bank and core added F20, their review added F21 to F30, and a review of the datasheet added F31; F27 is partly fixed, F28 and F29 are not fixed yet, and all three stand in signoff/pending. The table keeps each finding with its failing case, the fix and the run that covers it. Every figure comes from the CI run of the design as built, with the four blocks extracted (``bash .ci/run`` on a clean clone, which calls ``make test`` and so ``signoff run`` of every configuration), unless the row names another run; those runs are the make targets recorded in doc/runs/ on the same design.
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +172,8 @@ The plan was reviewed before design work by reading it against the specification
      - serious
      - The power-up sequence is PD high through the ramp, stated in the datasheet. A power-up with PD low is not held: the reference ramps with the supply, so a fixed input lies above the momentary Iref and the slicer rightly decides high (doc/notes/power-up.md).
      - Review rows powerup_hold_ramp, powerup_hold_release, powerup_rise_time and powerup_rise_once at every review corner: OUT at most 0.109 % of VDD at 0.8 uA, and one rise within 1.66 us at 1.2 uA (CI); PD low through the ramp, OUT high at tt and fast (make powerup-pd-low, doc/runs/powerup_pd_low.txt).
+   * - F31
+     - The datasheet's wake-up figures assumed a reference with no capacitance at IREF, and its 300 ns step held only at Iref = 1 uA, without saying so.
+     - serious
+     - Datasheet and README state both conditions.
+     - Documents only, no run.

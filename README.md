@@ -60,7 +60,7 @@ The conveyor has no TIMER port and the output block takes PG and PC in its place
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | IN | analog input | input current, positive into the pin, from a source of 10 MOhm and 1 pF |
-| IREF | analog input | reference current, 0.5 to 4 uA, sourced into the pin |
+| IREF | analog input | reference current, 0.5 to 4 uA, sourced into the pin from a current source with no capacitance of its own |
 | PD | digital input | power-down, active high |
 | OUT | digital output | slicer decision, held low in power-down and during the wake-up hold |
 

@@ -24,6 +24,7 @@ The input current enters a class-AB current conveyor, which holds IN at low impe
 | reference current Iref | 0.5 | 1 | 4 | uA, derated at some corners (see "Iref range") |
 | input current | -2 Iref | | 2 Iref | |
 | source at IN (the verified case) | | 10 MOhm with 1 pF | | |
+| source at IREF (the verified case) | | ideal current source, no capacitance of its own | | |
 | load on OUT (the verified case) | | D input of one sg13g2_dfrbp_1 | | |
 
 ## Electrical characteristics
@@ -197,13 +198,13 @@ The bank holds the reference diode, the two threshold copies and their cascodes 
 
 **Placing the macro.** `make layout` writes the macro's GDS (build/layout/lishyst.gds) and its LEF abstract (build/layout/lishyst.lef, CLASS BLOCK, the inside covered by obstructions on GatPoly and Metal1 to Metal5). Place it as a hard macro and route to the pins from outside its outline. For a digital top level, model/lishyst_stub.v declares the module lishyst with its six pins as a black box, and VDD and VSS appear only when USE_POWER_PINS is defined. Connect VDD and VSS to the two Metal5 bars. Inside the macro every block is fed from both ends, so one connection to each bar is enough. The macro has no pin of its own for the substrate. Its substrate ties are on VSS.
 
-**Pin loads.** The verified loads are a current source of 10 MOhm with 1 pF at IN, a current source at IREF, PD driven through 1 kOhm with 1 ns edges, and the D input of one sg13g2_dfrbp_1 at OUT. OUT is an inverter of 2/0.3 PMOS and 1/0.13 NMOS. Keep the wire from IN short, because IN is the conveyor's low-impedance X node and extra capacitance there slows the step.
+**Pin loads.** The verified loads are a current source of 10 MOhm with 1 pF at IN, an ideal current source at IREF, with no capacitance of its own, PD driven through 1 kOhm with 1 ns edges, and the D input of one sg13g2_dfrbp_1 at OUT. OUT is an inverter of 2/0.3 PMOS and 1/0.13 NMOS. Keep the wire from IN short, because IN is the conveyor's low-impedance X node and extra capacitance there slows the step.
 
-**Reference.** Source Iref into IREF from a current source. At Iref = 1 uA the pin sits at 0.54 V at tt, 0.67 V at slow and 0.40 V at fast (the model bench's iref_pin_v, run CI), so at 1.08 V the source has about 0.4 V of room. The pin feeds the bank's stacked NMOS diodes through a transmission gate. In power-down the gate isolates the pin, so a source that stays on drives IREF toward VDD. Switch the reference off together with PD, as the power-down figure assumes.
+**Reference.** Source Iref into IREF from a current source. At Iref = 1 uA the pin sits at 0.54 V at tt, 0.67 V at slow and 0.40 V at fast (the model bench's iref_pin_v, run CI), so at 1.08 V the source has about 0.4 V of room. The pin feeds the bank's stacked NMOS diodes through a transmission gate. In power-down the gate isolates the pin, so a source that stays on drives IREF toward VDD. Switch the reference off together with PD, as the power-down figure assumes. In a long power-down IREF leaks to VSS, so after the release the reference must charge the pin and the bank's diodes again. Capacitance at IREF therefore lengthens the hold and the wake-up, and the wake-up figures hold for a reference with no capacitance of its own. With 1 pF at IREF, release to OUT rising at 1.2 uA fails 2 us at tt and slow.
 
 **Input.** Drive IN from a current source. The verified case is a source of 10 MOhm with 1 pF. IN sits near 0.32 V (tt) at zero input. In power-down a positive input is sunk to VSS and a negative one is drawn through a diode, so IN stays above -0.3 V at -2 uA (-0.218 V at slow, run CI).
 
-**Power-down timing.** Raise PD to power down, and OUT is forced low. On release, OUT is held low while an internal timer runs (0.82 us at fast to 1.28 us at slow at Iref = 1 uA, the model bench's hold parameter in run CI; see the table below for other Iref), and then follows the input. A PD pulse of 100 ns is enough to reset the timer (CI, review configuration). Allow 2 us after release before you rely on OUT.
+**Power-down timing.** Raise PD to power down, and OUT is forced low. On release, OUT is held low while an internal timer runs (0.82 us at fast to 1.28 us at slow at Iref = 1 uA, the model bench's hold parameter in run CI; see the table below for other Iref), and then follows the input. A PD pulse of 100 ns is enough to reset the timer (CI, review configuration). At Iref = 1 uA, with the reference of the verified case, allow 2 us after release before you rely on OUT.
 
 **Wake-up against Iref.** The hold and the first decision both run on copies of Iref, so the wake-up time follows 1/Iref. Release to OUT rising at 1.2 Iref, and the hold (release to the end of the timer), with the four blocks extracted (run wake-iref; the 1 uA row from run CI):
 
@@ -217,7 +218,7 @@ At Iref = 0.5 uA the 2 us that holds at 1 uA is passed at tt and slow, so allow 
 
 **Power-up.** Hold PD high while VDD and the reference ramp up, and release it once both have settled. With VDD and Iref ramped from zero in 10 us and PD released 5 us later, OUT stays low at 0.8 Iref and rises once at 1.2 Iref at every review corner (review rows powerup_hold_ramp, powerup_hold_release, powerup_rise_time and powerup_rise_once: OUT at most 0.109 % of VDD at 0.8 Iref, and one rise within 1.66 us at 1.2 Iref, run CI). With PD low through the ramp this does not hold: OUT comes up high at 0.8 Iref at tt and fast and stays there (run powerup-pd-low), because the reference ramps with the supply and a fixed input lies above the momentary Iref, so the slicer rightly decides high and its hysteresis keeps it there. The macro has no power-on reset of its own; PD is its reset (doc/notes/power-up.md).
 
-**Sampling OUT.** OUT is asynchronous, and its delay grows as the input's overdrive beyond the threshold shrinks, because CMP charges with the net current (t = Cp dV / di). For a step to +/-2 Iref OUT settles within 300 ns. Near the thresholds it takes longer, about 0.8 us at 10 % overdrive and 1.4 us at 5 %, so leave enough time between the input edge and the sampling clock for the smallest overdrive you need (see the decision time plot and the long records). The verified load is the D input of one sg13g2_dfrbp_1.
+**Sampling OUT.** OUT is asynchronous, and its delay grows as the input's overdrive beyond the threshold shrinks, because CMP charges with the net current (t = Cp dV / di). At Iref = 1 uA, OUT settles within 300 ns of a step to +/-2 Iref. At Iref = 0.5 uA it fails 300 ns. Near the thresholds it takes longer, about 0.8 us at 10 % overdrive and 1.4 us at 5 %, so leave enough time between the input edge and the sampling clock for the smallest overdrive you need (see the decision time plot and the long records). The verified load is the D input of one sg13g2_dfrbp_1.
 
 ## Known limits
 
