@@ -173,7 +173,7 @@ The plan was reviewed before design work by reading it against the specification
      - The power-up sequence is PD high through the ramp, stated in the datasheet. A power-up with PD low is not held: the reference ramps with the supply, so a fixed input lies above the momentary Iref and the slicer rightly decides high (doc/notes/power-up.md).
      - Review rows powerup_hold_ramp, powerup_hold_release, powerup_rise_time and powerup_rise_once at every review corner: OUT at most 0.109 % of VDD at 0.8 uA, and one rise within 1.66 us at 1.2 uA (CI); PD low through the ramp, OUT high at tt and fast (make powerup-pd-low, doc/runs/powerup_pd_low.txt).
    * - F31
-     - The datasheet's wake-up figures assumed a reference with no capacitance at IREF, and its 300 ns step held only at Iref = 1 uA, without saying so.
+     - The datasheet's wake-up figures assumed no capacitance at IREF, and its 300 ns step held only at Iref = 1 uA, unstated.
      - serious
      - Datasheet and README state both conditions.
-     - Documents only, no run.
+     - No project run; the failing cases are the review's.

@@ -1,6 +1,6 @@
 # lishyst
 
-lishyst is the data slicer of a duty-cycled wake-up radio, built as a hard macro on IHP SG13G2 with sg13_lv MOS devices only. It compares a bidirectional input current with two thresholds, +Iref and -Iref, that only the reference current sets. It resolves within 300 ns, draws under 12 uA from 1.2 V, powers down between listen windows and wakes with its output low. The technique follows Chong and Smith, "A CMOS current comparator with well-controlled hysteresis" (sections "Basic principle" and "Silicon implementation"): copies of Iref are steered into a high-impedance comparison node through a switch pair that the output drives, so the loop regenerates with Ith+ = |Ith-| = Iref.
+lishyst is the data slicer of a duty-cycled wake-up radio, built as a hard macro on IHP SG13G2 with sg13_lv MOS devices only. It compares a bidirectional input current with two thresholds, +Iref and -Iref, that only the reference current sets. At Iref = 1 uA it resolves within 300 ns. It draws under 12 uA from 1.2 V, powers down between listen windows and wakes with its output low. The technique follows Chong and Smith, "A CMOS current comparator with well-controlled hysteresis" (sections "Basic principle" and "Silicon implementation"): copies of Iref are steered into a high-impedance comparison node through a switch pair that the output drives, so the loop regenerates with Ith+ = |Ith-| = Iref.
 
 Every block is a transistor netlist, drawn in Magic and extracted (capacitance only), and every locked row simulates the four extracted blocks. The assembled macro has its own GDS and LEF abstract, and its step rows simulate the macro extracted whole.
 
